@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cases test signoff check sweep leakage clean
+.PHONY: all netlists cases generated layout test signoff check sweep leakage crossings mismatch clean
 
 all: logic
 
@@ -18,10 +18,30 @@ netlists:
 cases:
 	$(TCLSH) tools/make_cases.tcl
 
-test: logic
+# fresh copies in build/, which signoff's [[rebuilt]] entries compare with the committed ones
+generated:
+	rm -rf build/generated
+	$(TCLSH) spice/write_netlists.tcl build/generated/spice
+	$(TCLSH) tools/make_cases.tcl build/generated/cases
+	$(TCLSH) tests/cases/meas/generate.tcl build/generated/cases/meas
+
+# the drawn unit array; KLayout runs the script with the kit's PCells
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/cap_array.gds
+
+build/layout/cap_array.gds: layout/cap_array.py
+	klayout -zz -r layout/cap_array.py
+
+doc/plots/cap_array.png: build/layout/cap_array.gds layout/plot_cap_array.py
+	klayout -zz -r layout/plot_cap_array.py
+
+test: logic layout
 	$(TCLSH) tests/all.tcl
 
-signoff: logic
+signoff: logic generated layout
+	@if [ -z "$(CONFIGS)" ]; then echo "no configuration in signoff/" >&2; exit 1; fi
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -29,6 +49,8 @@ signoff: logic
 	done; \
 	echo "== signoff/pending"; \
 	grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'; \
+	echo "== time of each bench run"; \
+	$(TCLSH) tools/bench_times.tcl $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || status=1; \
 	exit $$status
 
 check: test signoff
@@ -44,6 +66,21 @@ sweep: logic
 # off-current against channel length, a recorded run
 leakage:
 	for corner in ff_hot tt ss_cold; do signoff sim signoff/column.toml leakage --corner $$corner | head -1; done
+
+# outside CI: each block's shortest bench where the specification's ranges cross
+CROSSING_BENCHES := comparator_timing droop memory conversion_500k
+CROSSING_CORNERS := ff_hot_low,ff_hot_wcs,ss_cold_bcs
+
+crossings: logic layout
+	mkdir -p build/crossings
+	awk '/^\[\[spec\]\]/ || /^\[\[(fault|rebuilt)\]\]/ {skip = 1} /^\[\[(bench|cell)\]\]/ || /^\[library\]/ {skip = 0} !skip' \
+	  signoff/column.toml | sed '1s|.*|include = "tools/crossing_corners.toml"|' > build/crossings/column.toml
+	signoff sim build/crossings/column.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings/runs
+
+# outside CI: fixed-seed mismatch samples of the level sweep, and the memory read with every offset sample
+mismatch: logic layout
+	signoff sim signoff/column.toml conversion_500k --corner tt,ss_cold --samples 10 --out build/mismatch/sweep
+	signoff sim signoff/column.toml memory --corner tt --samples 30 --out build/mismatch/memory
 
 clean:
 	rm -rf build

@@ -1,10 +1,16 @@
 * column and sar logic on the bench's supplies and clock; the deck gives period, rsource and the stimulus
 
-* supplies; vref through the 100 ohm output of its buffer
-vdd vdd_source 0 {vdd}
+* supplies; vref through the 10 ohm output impedance that the datasheet states for the reference
+* every supply ramps up from zero, so the operating point is unique and the comparator's sr latch
+* settles to a rail on its own instead of at the metastable point that a dc solution can pick
+vdd vdd_source 0 pwl(0 0 10n {vdd})
 rvdd vdd_source vdd 1
-vref vref_source 0 {vref}
-rvref vref_source vref 100
+vref vref_source 0 pwl(0 0 10n {vref})
+rvref vref_source vref 10
+
+* kit buffers on their own supplies drive the logic pins and the x inputs, so their charge is counted
+vbuffers buffers 0 pwl(0 0 10n {vdd})
+vinputs inputs 0 pwl(0 0 10n {vdd})
 
 * bench clock, rising edges at (m + 1/2) periods
 vclk clk_source 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
@@ -13,8 +19,36 @@ rclk clk_source clk {rsource}
 xcolumn vdd 0 vref x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wdata reset compute sel4 sel3 sel2 sel1 sel0 cmpclk dec stackcap_column
-xlogic clk rst_n speed dec reset compute sel4 sel3 sel2 sel1 sel0 cmpclk
-+ code4 code3 code2 code1 code0 valid vdd 0 sar_logic
+xlogic clk rst_n speed dec reset_logic compute_logic sel4_logic sel3_logic sel2_logic sel1_logic sel0_logic
++ cmpclk_logic code4 code3 code2 code1 code0 valid vdd 0 sar_logic
+
+* logic pins; compute carries the seventeen row drivers, about 0.2 pF
+xbuffer_reset reset reset_logic buffers 0 sg13g2_buf_1
+xbuffer_compute compute compute_logic buffers 0 sg13g2_buf_2
+xbuffer_sel4 sel4 sel4_logic buffers 0 sg13g2_buf_1
+xbuffer_sel3 sel3 sel3_logic buffers 0 sg13g2_buf_1
+xbuffer_sel2 sel2 sel2_logic buffers 0 sg13g2_buf_1
+xbuffer_sel1 sel1 sel1_logic buffers 0 sg13g2_buf_1
+xbuffer_sel0 sel0 sel0_logic buffers 0 sg13g2_buf_1
+xbuffer_cmpclk cmpclk cmpclk_logic buffers 0 sg13g2_buf_1
+
+* x inputs, one row driver each
+xbuffer_x0 x0 x0_drive inputs 0 sg13g2_buf_1
+xbuffer_x1 x1 x1_drive inputs 0 sg13g2_buf_1
+xbuffer_x2 x2 x2_drive inputs 0 sg13g2_buf_1
+xbuffer_x3 x3 x3_drive inputs 0 sg13g2_buf_1
+xbuffer_x4 x4 x4_drive inputs 0 sg13g2_buf_1
+xbuffer_x5 x5 x5_drive inputs 0 sg13g2_buf_1
+xbuffer_x6 x6 x6_drive inputs 0 sg13g2_buf_1
+xbuffer_x7 x7 x7_drive inputs 0 sg13g2_buf_1
+xbuffer_x8 x8 x8_drive inputs 0 sg13g2_buf_1
+xbuffer_x9 x9 x9_drive inputs 0 sg13g2_buf_1
+xbuffer_x10 x10 x10_drive inputs 0 sg13g2_buf_1
+xbuffer_x11 x11 x11_drive inputs 0 sg13g2_buf_1
+xbuffer_x12 x12 x12_drive inputs 0 sg13g2_buf_1
+xbuffer_x13 x13 x13_drive inputs 0 sg13g2_buf_1
+xbuffer_x14 x14 x14_drive inputs 0 sg13g2_buf_1
+xbuffer_x15 x15 x15_drive inputs 0 sg13g2_buf_1
 
 * dec drives the logic's input register, and the code outputs each drive one downstream
 cdec dec 0 2f
@@ -24,5 +58,3 @@ ccode2 code2 0 2f
 ccode1 code1 0 2f
 ccode0 code0 0 2f
 cvalid valid 0 2f
-
-.save v(valid) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vref)

@@ -1,15 +1,14 @@
 compute-line droop from share to the last decision
 .options method=gear reltol=1e-4
-.include spice/cap_array.spice
-.include spice/stackcap_column.spice
+.include bench/column_netlist.inc
 .include tests/cases/droop/timing.inc
 .param rsource=1k
 
-* supplies; vref through the 100 ohm output of its buffer
-vdd vdd_source 0 {vdd}
+* supplies ramped from zero as in the conversion benches; vref through its stated 10 ohm
+vdd vdd_source 0 pwl(0 0 10n {vdd})
 rvdd vdd_source vdd 1
-vref vref_source 0 {vref}
-rvref vref_source vref 100
+vref vref_source 0 pwl(0 0 10n {vref})
+rvref vref_source vref 10
 
 * weights, inputs and the column's control pins, 1 kohm and 1 ns edges
 .include tests/cases/droop/stimulus.inc
@@ -21,9 +20,7 @@ xcolumn vdd 0 vref x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
 cdec dec 0 2f
 
 .save v(xcolumn.cl) v(xcolumn.rl)
-* the comparator's sr latch starts with dec low
-.ic v(xcolumn.xcmp.q)=0
-.tran 2n {stop}
+.tran 2n {stop} 0 10n
 
 .control
 set wr_singlescale

@@ -94,33 +94,34 @@ proc droop::main {arguments} {
         if {$lsb <= 0} {
             error "$where: LSB comes out [wave::plain [expr {$lsb * 1e3}]] mV, the share step has the wrong sign for n = $count and d = $code"
         }
-        set total [expr {abs($x(end) - $x(start)) / $lsb}]
         set alone [expr {abs($cl(end) - $cl(start)) / $lsb}]
-        lappend results [list $total $alone $lsb]
+        set against [expr {abs($x(end) - $x(start)) / $lsb}]
+        lappend results [list $alone $against $lsb]
     }
 
-    set worst 0
-    set worst_alone 0
-    set index 0
-    foreach result $results {
-        lassign $result total alone
-        if {$total > [lindex $results $worst 0]} {
-            set worst $index
+    # worst window of each figure, the first of equals
+    foreach column {0 1} {
+        set worst($column) 0
+        set index 0
+        foreach result $results {
+            if {[lindex $result $column] > [lindex $results $worst($column) $column]} {
+                set worst($column) $index
+            }
+            incr index
         }
-        if {$alone > $worst_alone} {
-            set worst_alone $alone
-        }
-        incr index
     }
 
-    puts "droop_lsb = [wave::plain [lindex $results $worst 0]]"
-    puts "droop_cl_lsb = [wave::plain $worst_alone]"
-    puts "lsb_mv = [wave::plain [expr {[lindex $results $worst 2] * 1e3}]]"
+    puts "droop_lsb = [wave::plain [lindex $results $worst(0) 0]]"
+    puts "droop_worst_window = [expr {$worst(0) + 1}]"
+    puts "droop_rl_lsb = [wave::plain [lindex $results $worst(1) 1]]"
+    puts "droop_rl_worst_window = [expr {$worst(1) + 1}]"
+    puts "lsb_mv = [wave::plain [expr {[lindex $results $worst(0) 2] * 1e3}]]"
     puts "windows = [llength $results]"
     set index 0
     foreach result $results {
         incr index
         puts "droop_window_$index = [wave::plain [lindex $result 0]]"
+        puts "droop_rl_window_$index = [wave::plain [lindex $result 1]]"
     }
 }
 

@@ -187,6 +187,21 @@ proc wave::pulses {times values threshold} {
     dict create pulses $pulses open_at_start $open_at_start open_at_end $open_at_end
 }
 
+# times at which a signal crosses the threshold going up
+proc wave::rises {times values threshold} {
+    set rises {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$v1 > $threshold && $v0 <= $threshold} {
+            lappend rises [crossing $t0 $v0 $t1 $v1 $threshold]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $rises
+}
+
 proc wave::plain {value} {
     set text [format %.9f $value]
     set text [string trimright [string trimright $text 0] .]

@@ -44,7 +44,7 @@ xm_cross_nn out_n out_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=
 xm_gate_p out_p first_p feed_p VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_gate_n out_n first_n feed_n VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* output reset, minimum size
+* output reset, minimum size: it only empties the latch outputs while CLK is low
 xm_clear_p out_p clk_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm_clear_n out_n clk_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -56,8 +56,9 @@ xm_set_n set_b out_p VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps
 xm_clr_p clear_b out_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_clr_n clear_b out_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* sr latch, nand pair of near-minimum gates
-* its state is undefined until the first decision: a bench sets it with .ic v(X.q)=0, which gives DEC low
+* sr latch, symmetric nand pair of near-minimum gates: every evaluation sets or clears it
+* it is not skewed: no sizing makes an operating point at full supply pick one state, and a 4:1 skew
+* made ngspice stop with a timestep too small as dec switched
 xm_q_p1 q set_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_q_p2 q q_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_q_n1 q set_b q_mid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

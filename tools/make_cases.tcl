@@ -13,7 +13,6 @@ set write_slot 100e-9
 array set seeds {
     weights_fifteen 7411
     inputs_fifteen  7412
-    inputs_full     7413
     rows_one        7414
     rows_two        7415
     rows_three      7416
@@ -130,7 +129,8 @@ proc schedule_inputs {time word} {
     }
 }
 
-proc write_stimulus {name notes {signals {rst_n speed wdata}}} {
+# the x inputs of the converting benches reach the column through the harness's buffers
+proc write_stimulus {name notes {signals {rst_n speed wdata}} {buffered 1}} {
     global cases rows wave
     set folder [file join $cases $name]
     file mkdir $folder
@@ -145,7 +145,9 @@ proc write_stimulus {name notes {signals {rst_n speed wdata}}} {
         puts $out "v$signal ${signal}_source 0 pwl("
         foreach {time value} $points { puts $out "+ $time $value" }
         puts $out "+ )"
-        puts $out "r$signal ${signal}_source $signal {rsource}"
+        set node $signal
+        if {$buffered && [string match {x[0-9]*} $signal]} { set node ${signal}_drive }
+        puts $out "r$signal ${signal}_source $node {rsource}"
     }
     close $out
 }
@@ -175,9 +177,10 @@ proc fast_bench {name period} {
     set power_from 0
     set power_to 0
 
-    # groups: weight word, then the input words
+    # groups: weight word, its input words, and whether power is measured over it
     set groups {}
 
+    # every level once from fixed-seed patterns: fifteen weights for 0 to 15, all sixteen for 16
     seed weights_fifteen
     set zero_row [pick $rows]
     set weights [expr {0xffff & ~(1 << $zero_row)}]
@@ -186,24 +189,19 @@ proc fast_bench {name period} {
     foreach n [shuffled {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}] {
         lappend words [inputs_for $weights $n] "fifteen_weights n=$n"
     }
-    lappend groups $weights $words 0
-
-    set weights 0xffff
-    seed inputs_full
-    set words {}
-    foreach n [shuffled {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}] {
-        lappend words [inputs_for $weights $n] "full_weights n=$n"
-    }
     lappend groups $weights $words 1
+    lappend groups 0xffff [list 0xffff "all_inputs n=16"] 0
 
+    # x all ones over few weights, where the rrst residue of the w = 0 rows is largest
     lappend groups 0 [list 0xffff "all_inputs n=0"] 0
 
+    # history of x = 1 on every w = 0 row, then the one-hot cases
     seed rows_one
     set one_row [pick $rows]
     set weights [expr {1 << $one_row}]
     set others [expr {0xffff & ~$weights}]
     set words {}
-    for {set k 0} {$k < 6} {incr k} { lappend words $others "history_w0_rows n=0" }
+    for {set k 0} {$k < 4} {incr k} { lappend words $others "history_w0_rows n=0" }
     lappend words 0xffff "all_inputs n=1" $others "after_history n=0" 0xffff "after_history n=1"
     lappend groups $weights $words 0
 
@@ -309,7 +307,7 @@ proc memory_bench {name period} {
     wave_set rst_n [expr {$end + $period / 4}] [level 0]
     write_stimulus $name [list "clock period [format %g $period] s, weight word [format 0x%04x $weights]"]
     write_levels $name $conversions
-    write_params $name [list period $period stop [expr {$end + $period}]]
+    write_params $name [list period $period stop [expr {$end + $period}] power_from $start power_to $end]
 }
 
 # droop: the column's control pins driven by the bench, each dac code held from share to the last decision
@@ -325,14 +323,16 @@ proc droop_bench {name period} {
     set one_row [pick 16]
     set others [expr {0xffff & ~(1 << $one_row)}]
     set plan [list 0xffff 0xffff 16 0 "full_line_low" \
-        0xffff 0 0 15 "empty_line_high" \
+        0xffff 0 0 16 "empty_line_high" \
         0xffff 0x00ff 8 0 "half_line"]
     for {set k 0} {$k < 10} {incr k} {
         lappend plan [expr {1 << $one_row}] $others 0 0 history
     }
-    lappend plan [expr {1 << $one_row}] $others 0 15 "after_history_high" \
+    lappend plan [expr {1 << $one_row}] $others 0 16 "after_history_high" \
         [expr {1 << $one_row}] 0xffff 1 12 "after_history_one"
 
+    # the dac code is set while the rows still hold their plates, so the line
+    # carries it from share, and the window ends as the last decision starts
     set compute $start
     set weights 0xffff
     foreach {word inputs n code label} $plan {
@@ -346,7 +346,7 @@ proc droop_bench {name period} {
         wave_set reset [expr {$compute + $period}] [level 0]
         wave_set compute [expr {$compute + 1.5 * $period}] [level 0]
         for {set bit 4} {$bit >= 0} {incr bit -1} {
-            wave_set sel$bit [expr {$compute + 2 * $period}] [level [expr {($code >> $bit) & 1}]]
+            wave_set sel$bit [expr {$compute + 1.25 * $period}] [level [expr {($code >> $bit) & 1}]]
             wave_set sel$bit [expr {$compute + 7 * $period}] [level 0]
         }
         for {set cycle 2} {$cycle <= 6} {incr cycle} {
@@ -356,14 +356,14 @@ proc droop_bench {name period} {
         wave_set reset [expr {$compute + 7 * $period}] [level 1]
         if {$label ne "history"} {
             lappend windows [list $n $code [expr {$compute + 0.9 * $period}] \
-                [expr {$compute + 2.45 * $period}] [expr {$compute + 6.45 * $period}] $label]
+                [expr {$compute + 1.6 * $period}] [expr {$compute + 6.5 * $period - 2e-9}] $label]
         }
         set compute [expr {$compute + 8 * $period}]
     }
     set stop [expr {$compute}]
     set wave(reset,initial) "{vdd}"
     write_stimulus $name [list "clock period [format %g $period] s, [llength $windows] windows"] \
-        {wdata reset compute sel4 sel3 sel2 sel1 sel0 cmpclk}
+        {wdata reset compute sel4 sel3 sel2 sel1 sel0 cmpclk} 0
     set out [open [file join $cases $name windows.txt] w]
     puts $out "# n d t_hold t_start t_end label, generated by tools/make_cases.tcl"
     foreach window $windows {

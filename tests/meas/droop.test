@@ -19,16 +19,21 @@ proc near {figures expected} {
 
 # known drift
 
-test droop-drift-1 {a linear drift gives its size in LSB} -body {
+test droop-drift-1 {a linear drift gives its size in LSB, CL alone and against RL} -body {
     set figures [meas_test::figures [droop droop_drift.wave droop_drift.windows]]
-    list [dict get $figures windows] [near $figures {
-        droop_lsb 0.3 droop_cl_lsb 0.4 lsb_mv 12.0 droop_window_1 0.3
+    list [meas_test::pick $figures windows droop_worst_window droop_rl_worst_window] [near $figures {
+        droop_lsb 0.4 droop_rl_lsb 0.3 lsb_mv 12.0 droop_window_1 0.4 droop_rl_window_1 0.3
     }] [dict size $figures]
-} -result {1 {} 5}
+} -result {{1 1 1} {} 8}
 
 test droop-drift-2 {a drift twice the size doubles the droop} -body {
     set figures [meas_test::figures [droop droop_drift_double.wave droop_drift.windows]]
-    near $figures {droop_lsb 0.6 droop_cl_lsb 0.8 lsb_mv 12.0 droop_window_1 0.6}
+    near $figures {droop_lsb 0.8 droop_rl_lsb 0.6 lsb_mv 12.0 droop_window_1 0.8 droop_rl_window_1 0.6}
+} -result {}
+
+test droop-drift-3 {drift between share and the window's start does not count} -body {
+    set figures [meas_test::figures [droop droop_early.wave droop_drift.windows]]
+    near $figures {droop_lsb 0.4 droop_rl_lsb 0.3 lsb_mv 12.0}
 } -result {}
 
 test droop-sign-1 {a share step of the wrong sign is refused} -body {
@@ -45,19 +50,21 @@ test droop-sign-3 {a step too small to set the LSB is refused} -body {
 
 # worst of unequal windows
 
-test droop-worst-1 {the worst window is found in forward order} -body {
+test droop-worst-1 {the worst window of each figure is found in forward order} -body {
     set figures [meas_test::figures [droop droop_two.wave droop_two.windows]]
-    list [dict get $figures windows] [near $figures {
-        droop_lsb 0.4 droop_cl_lsb 0.5 lsb_mv 12.0 droop_window_1 0.4 droop_window_2 0.2
+    list [meas_test::pick $figures windows droop_worst_window droop_rl_worst_window] [near $figures {
+        droop_lsb 0.5 droop_rl_lsb 0.4 lsb_mv 11.0
+        droop_window_1 0.1 droop_window_2 0.5 droop_rl_window_1 0.4 droop_rl_window_2 0.2
     }]
-} -result {2 {}}
+} -result {{2 2 1} {}}
 
-test droop-worst-2 {the worst window is found in reversed order} -body {
+test droop-worst-2 {the worst window of each figure is found in reversed order} -body {
     set figures [meas_test::figures [droop droop_two.wave droop_two_reversed.windows]]
-    list [dict get $figures windows] [near $figures {
-        droop_lsb 0.4 droop_cl_lsb 0.5 lsb_mv 12.0 droop_window_1 0.2 droop_window_2 0.4
+    list [meas_test::pick $figures windows droop_worst_window droop_rl_worst_window] [near $figures {
+        droop_lsb 0.5 droop_rl_lsb 0.4 lsb_mv 11.0
+        droop_window_1 0.5 droop_window_2 0.1 droop_rl_window_1 0.2 droop_rl_window_2 0.4
     }]
-} -result {2 {}}
+} -result {{2 1 2} {}}
 
 # failing inputs
 

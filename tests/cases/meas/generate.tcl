@@ -254,15 +254,20 @@ set finish 2e-6
 
 # one conversion from offset: lines held at VREF, the share and DAC step of
 # steps LSB, then linear drifts of cl and rl given in LSB
-proc hold_share_drift {offset lsb steps cl_drift rl_drift} {
+proc hold_share_drift {offset lsb steps cl_drift rl_drift {cl_early 0} {rl_early 0}} {
     global vref share settle start finish
     set step [expr {-$steps * $lsb}]
     set cl [list $offset $vref [expr {$offset + $share}] $vref \
-        [expr {$offset + $share + $settle}] [expr {$vref + $step}] \
+        [expr {$offset + $share + $settle}] [expr {$vref + $step + $cl_early * $lsb}] \
         [expr {$offset + $start}] [expr {$vref + $step}] \
         [expr {$offset + $finish}] [expr {$vref + $step + $cl_drift * $lsb}]]
-    set rl [list $offset $vref [expr {$offset + $start}] $vref \
-        [expr {$offset + $finish}] [expr {$vref + $rl_drift * $lsb}]]
+    set rl [list $offset $vref]
+    if {$rl_early != 0} {
+        lappend rl [expr {$offset + $share}] $vref \
+            [expr {$offset + $share + $settle}] [expr {$vref + $rl_early * $lsb}]
+    }
+    lappend rl [expr {$offset + $start}] $vref \
+        [expr {$offset + $finish}] [expr {$vref + $rl_drift * $lsb}]
     list $cl $rl
 }
 
@@ -291,6 +296,10 @@ write_text droop_word.windows "[note]sixteen 0 2.000000000e-07 5.000000000e-07 2
 write_text droop_none.windows "[note]\n# no window\n"
 write_wave droop_no_rl.wave {time v(cl)} [list $cl] $finish 100e-9
 
+# the lines move between share and t_start, which the droop must leave out
+lassign [hold_share_drift 0.0 12e-3 16.5 -0.4 -0.1 1.5 -0.8] cl rl
+write_wave droop_early.wave [line_names] [list $cl $rl] $finish 100e-9
+
 lassign [hold_share_drift 0.0 12e-3 16.5 -0.8 -0.2] cl rl
 write_wave droop_drift_double.wave [line_names] [list $cl $rl] $finish 100e-9
 
@@ -306,3 +315,167 @@ write_wave droop_two.wave [line_names] \
     [list [concat $first_cl $second_cl] [concat $first_rl $second_rl]] [expr {2 * $period}] 100e-9
 write_text droop_two.windows "[note][window 0.0 16 0 n16_d0][window $period 0 16 n0_d16]"
 write_text droop_two_reversed.windows "[note][window $period 0 16 n0_d16][window 0.0 16 0 n16_d0]"
+
+# margin cases
+
+set cycle 250e-9
+
+# trials of one conversion, each decided on the sign of its residue
+proc sar {level errors} {
+    set kept 0
+    set trials {}
+    foreach position {4 3 2 1 0} error $errors {
+        set trial [expr {$kept | (1 << $position)}]
+        lappend trials $trial
+        if {$trial - $level - 0.5 + $error < 0} {
+            set kept $trial
+        }
+    }
+    list $trials $kept
+}
+
+# an analog signal from a list of {time value} changes, each a ramp of one edge
+proc steps {changes} {
+    global edge
+    set value [lindex $changes 0 1]
+    set points [list 0.0 $value]
+    foreach change [lrange $changes 1 end] {
+        lassign $change time next
+        if {$next == $value} {
+            continue
+        }
+        lappend points $time $value [expr {$time + $edge}] $next
+        set value $next
+    }
+    return $points
+}
+
+# eight cycles a conversion, the trials in the last five with cmpclk high in
+# each second half, and valid with the code in the next reset cycle. A
+# conversion is {n lsb errors offsets}, the errors added to the residue in LSB
+# and the offsets to VREF in volts, one of each a trial.
+proc margin_signals {conversions args} {
+    global vdd vref cycle
+    set options [dict merge {clock 1 short {} late {} stuck 0 tail {}} $args]
+    set valid {{0.0 0}}
+    set clock {{0.0 0}}
+    set line [list [list 0.0 $vref]]
+    set reference [list [list 0.0 $vref]]
+    foreach position {4 3 2 1 0} {
+        set codes($position) {{0.0 0}}
+        set trials($position) {{0.0 0}}
+    }
+
+    set index 0
+    foreach conversion [concat $conversions [list [dict get $options tail]]] {
+        if {$conversion eq {}} {
+            break
+        }
+        set begin [expr {$index * 8 * $cycle}]
+        set end [expr {$begin + 8 * $cycle}]
+        lassign $conversion level lsb errors offsets
+        lassign [sar $level $errors] tried code
+
+        lappend line [list [expr {$begin + 2 * $cycle}] [expr {$vref - ($level + 0.5) * $lsb}]]
+        set step 0
+        foreach trial $tried error $errors offset $offsets {
+            set time [expr {$begin + (3 + $step) * $cycle}]
+            lappend line [list $time [expr {$vref + ($trial - $level - 0.5 + $error) * $lsb}]]
+            lappend reference [list $time [expr {$vref + $offset}]]
+            foreach position {4 3 2 1 0} {
+                set high [bit $trial $position]
+                if {[dict get $options stuck]} {
+                    set high 0
+                }
+                lappend trials($position) [list $time [expr {$high * $vdd}]]
+            }
+            set last [expr {$step == 4}]
+            if {$last && $index == [dict get $options late]} {
+                lappend clock [list [expr {$end + $cycle / 4}] $vdd] [list [expr {$end + $cycle / 2}] 0.0]
+            } elseif {[dict get $options clock] && !($last && $index == [dict get $options short])} {
+                lappend clock [list [expr {$time + $cycle / 2}] $vdd] [list [expr {$time + $cycle}] 0.0]
+            }
+            incr step
+        }
+        lappend line [list $end $vref]
+        lappend reference [list $end $vref]
+        foreach position {4 3 2 1 0} {
+            lappend trials($position) [list $end 0.0]
+        }
+
+        if {$conversion ne [dict get $options tail]} {
+            lappend valid [list $end $vdd] [list [expr {$end + $cycle}] 0.0]
+            foreach position {4 3 2 1 0} {
+                lappend codes($position) [list $end [expr {[bit $code $position] * $vdd}]]
+            }
+        }
+        set stop [expr {$end + 2 * $cycle}]
+        incr index
+    }
+
+    set signals [list [steps $valid]]
+    foreach position {4 3 2 1 0} {
+        lappend signals [steps $codes($position)]
+    }
+    lappend signals [steps $clock]
+    foreach position {4 3 2 1 0} {
+        lappend signals [steps $trials($position)]
+    }
+    lappend signals [steps $line] [steps [list [list 0.0 $vref]]] [steps $reference]
+    list $signals $stop
+}
+
+proc margin_names {} {
+    return {time valid code4 code3 code2 code1 code0 cmpclk sel4 sel3 sel2 sel1 sel0 cl rl vref}
+}
+
+proc write_margin_wave {name conversions args} {
+    global cycle
+    lassign [margin_signals $conversions {*}$args] signals stop
+    write_wave $name [margin_names] $signals $stop [expr {4 * $cycle}]
+}
+
+set quiet {0 0 0 0 0}
+
+# every level, the LSB alternating between 12 and 16 mV; n = 5 sits 0.3 LSB
+# low and n = 11 0.25 LSB high, and VREF dips 3 mV in the MSB trial of n = 3
+# and rises 2 mV in the third trial of n = 9
+set margin_ramp {}
+foreach level $ramp {
+    set lsb [expr {$level % 2 ? 16e-3 : 12e-3}]
+    set errors $quiet
+    set offsets $quiet
+    switch -- $level {
+        3  { set offsets {-3e-3 0 0 0 0} }
+        5  { set errors [lrepeat 5 -0.3] }
+        9  { set offsets {0 0 2e-3 0 0} }
+        11 { set errors [lrepeat 5 0.25] }
+    }
+    lappend margin_ramp [list $level $lsb $errors $offsets]
+}
+write_margin_wave mg_ramp.wave $margin_ramp
+write_margin_wave mg_ramp_reversed.wave [lreverse $margin_ramp]
+
+# n = 8 sits 0.7 LSB high, so its trial at D = 8 is decided the wrong way
+set wrong [lreplace $margin_ramp 8 8 [list 8 12e-3 [lrepeat 5 0.7] $quiet]]
+write_margin_wave mg_wrong.wave $wrong
+
+# residue errors that differ from trial to trial, so the slope is not the LSB
+set slope {
+    {6 14e-3 {0.12 -0.08 0.05 -0.1 0.02} {0 0 0 0 0}}
+    {9 10e-3 {0.0 0.3 -0.2 0.1 0.0} {0 0 0 0 0}}
+}
+write_margin_wave mg_slope.wave $slope
+write_levels mg_slope.levels {6 9}
+
+# decisions after the last valid pulse belong to no conversion
+write_margin_wave mg_tail.wave $margin_ramp tail [list 2 12e-3 {-3 -3 -3 -3 -3} {-0.1 -0.1 -0.1 -0.1 -0.1}]
+
+# failing inputs
+write_margin_wave mg_no_clock.wave $margin_ramp clock 0
+write_margin_wave mg_short.wave $margin_ramp short 2
+write_margin_wave mg_late.wave $margin_ramp late 4
+write_margin_wave mg_stuck.wave $margin_ramp stuck 1
+lassign [margin_signals $margin_ramp] signals stop
+write_wave mg_no_cmpclk.wave [lreplace [margin_names] 7 7] [lreplace $signals 6 6] $stop [expr {4 * $cycle}]
+write_wave mg_no_vref.wave [lrange [margin_names] 0 end-1] [lrange $signals 0 end-1] $stop [expr {4 * $cycle}]

@@ -1,0 +1,255 @@
+* trtol=1: with the default of 7 the trip point of a mismatch sample moved by 0.5 mV with the
+* maximum step, and one sample stopped with a timestep too small on vref
+.options method=gear reltol=1e-4 trtol=1 num_threads=1
+.param cycle=250n
+.param ramp=10n
+.param start=100n
+.param polarity_step=0.314
+.param preset=0
+.param level=0
+.csparam cycle={cycle}
+.csparam start={start}
+.csparam polarity_step={polarity_step}
+.csparam directions={directions}
+
+* supplies rise from zero, so the operating point is unique and the sr latch powers up on its own
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vref_source vref_source 0 pwl(0 0 {ramp} {vref})
+rvref vref_source vref 10
+xdecouple1 vref 0 cap_cmim w=12.9u l=12.9u
+xdecouple2 vref 0 cap_cmim w=12.9u l=12.9u
+xdecouple3 vref 0 cap_cmim w=12.9u l=12.9u
+xdecouple4 vref 0 cap_cmim w=12.9u l=12.9u
+
+* clock, high in the second half of each cycle
+vclk clk_source 0 pulse(0 {vdd} {start+cycle/2-0.5n} 1n 1n {cycle/2-1n} {cycle})
+rclk clk_source clk 1k
+
+* reset in the first half of each cycle
+vreset reset_source 0 pulse({vdd} 0 {start+cycle/2-30n} 1n 1n {cycle/2+34n} {cycle})
+rreset reset_source reset 1k
+
+* plates: a first decision of known sign (preset), back to vref while the lines are held, then the
+* decision under test (level)
+vplate plate_source 0 pwl(0 0 {ramp} {vref} {start+cycle/2-20n} {vref} {start+cycle/2-19n} {vref+preset}
++ {start+cycle+20n} {vref+preset} {start+cycle+21n} {vref}
++ {start+3*cycle/2-20n} {vref} {start+3*cycle/2-19n} {vref+level})
+
+* reset switches
+xreset_rl reset rl vref vdd 0 reset_switch
+xreset_cl reset cl vref vdd 0 reset_switch
+
+* estimated wire loads
+cwire_rl rl 0 20f
+cwire_cl cl 0 20f
+cwire_lines cl rl 4f
+
+* comparator and its load
+xcmp rl cl clk dec vdd 0 comparator
+xload_p dec_b dec vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xload_n dec_b dec 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* replica line
+xrl_offset rl vdd 0 replica_offset_cell
+xrl1 rl vdd 0 replica_cell
+xrl2 rl vdd 0 replica_cell
+xrl3 rl vdd 0 replica_cell
+xrl4 rl vdd 0 replica_cell
+xrl5 rl vdd 0 replica_cell
+xrl6 rl vdd 0 replica_cell
+xrl7 rl vdd 0 replica_cell
+xrl8 rl vdd 0 replica_cell
+xrl9 rl vdd 0 replica_cell
+xrl10 rl vdd 0 replica_cell
+xrl11 rl vdd 0 replica_cell
+xrl12 rl vdd 0 replica_cell
+xrl13 rl vdd 0 replica_cell
+xrl14 rl vdd 0 replica_cell
+xrl15 rl vdd 0 replica_cell
+xrl16 rl vdd 0 replica_cell
+xrl17 rl vdd 0 replica_cell
+xrl18 rl vdd 0 replica_cell
+xrl19 rl vdd 0 replica_cell
+xrl20 rl vdd 0 replica_cell
+xrl21 rl vdd 0 replica_cell
+xrl22 rl vdd 0 replica_cell
+xrl23 rl vdd 0 replica_cell
+xrl24 rl vdd 0 replica_cell
+xrl25 rl vdd 0 replica_cell
+xrl26 rl vdd 0 replica_cell
+xrl27 rl vdd 0 replica_cell
+xrl28 rl vdd 0 replica_cell
+xrl29 rl vdd 0 replica_cell
+xrl30 rl vdd 0 replica_cell
+xrl31 rl vdd 0 replica_cell
+xrl32 rl vdd 0 replica_cell
+xrl33 rl vdd 0 replica_cell
+xrl34 rl vdd 0 replica_cell
+xrl35 rl vdd 0 replica_cell
+xrl36 rl vdd 0 replica_cell
+xrl37 rl vdd 0 replica_cell
+xrl38 rl vdd 0 replica_cell
+xrl39 rl vdd 0 replica_cell
+xrl40 rl vdd 0 replica_cell
+xrl41 rl vdd 0 replica_cell
+xrl42 rl vdd 0 replica_cell
+xrl43 rl vdd 0 replica_cell
+xrl44 rl vdd 0 replica_cell
+xrl45 rl vdd 0 replica_cell
+xrl46 rl vdd 0 replica_cell
+xrl47 rl vdd 0 replica_cell
+
+* compute line, four of its units driven by the plate source
+xcl_offset cl vdd 0 replica_offset_cell
+xcl1 cl vdd 0 replica_cell
+xcl2 cl vdd 0 replica_cell
+xcl3 cl vdd 0 replica_cell
+xcl4 cl vdd 0 replica_cell
+xcl5 cl vdd 0 replica_cell
+xcl6 cl vdd 0 replica_cell
+xcl7 cl vdd 0 replica_cell
+xcl8 cl vdd 0 replica_cell
+xcl9 cl vdd 0 replica_cell
+xcl10 cl vdd 0 replica_cell
+xcl11 cl vdd 0 replica_cell
+xcl12 cl vdd 0 replica_cell
+xcl13 cl vdd 0 replica_cell
+xcl14 cl vdd 0 replica_cell
+xcl15 cl vdd 0 replica_cell
+xcl16 cl vdd 0 replica_cell
+xcl17 cl vdd 0 replica_cell
+xcl18 cl vdd 0 replica_cell
+xcl19 cl vdd 0 replica_cell
+xcl20 cl vdd 0 replica_cell
+xcl21 cl vdd 0 replica_cell
+xcl22 cl vdd 0 replica_cell
+xcl23 cl vdd 0 replica_cell
+xcl24 cl vdd 0 replica_cell
+xcl25 cl vdd 0 replica_cell
+xcl26 cl vdd 0 replica_cell
+xcl27 cl vdd 0 replica_cell
+xcl28 cl vdd 0 replica_cell
+xcl29 cl vdd 0 replica_cell
+xcl30 cl vdd 0 replica_cell
+xcl31 cl vdd 0 replica_cell
+xcl32 cl vdd 0 replica_cell
+xcl33 cl vdd 0 replica_cell
+xcl34 cl vdd 0 replica_cell
+xcl35 cl vdd 0 replica_cell
+xcl36 cl vdd 0 replica_cell
+xcl37 cl vdd 0 replica_cell
+xcl38 cl vdd 0 replica_cell
+xcl39 cl vdd 0 replica_cell
+xcl40 cl vdd 0 replica_cell
+xcl41 cl vdd 0 replica_cell
+xcl42 cl vdd 0 replica_cell
+xcl43 cl vdd 0 replica_cell
+xdrive1 cl plate1 cap_cmim w=1.8u l=1.8u
+xdrive2 cl plate2 cap_cmim w=1.8u l=1.8u
+xdrive3 cl plate3 cap_cmim w=1.8u l=1.8u
+xdrive4 cl plate4 cap_cmim w=1.8u l=1.8u
+rplate1 plate_source plate1 1k
+rplate2 plate_source plate2 1k
+rplate3 plate_source plate3 1k
+rplate4 plate_source plate4 1k
+
+.control
+save v(dec) v(rl) v(cl) v(vdd)
+* state that outlives one analysis is kept in variables, because each run opens a new plot
+let preset_at = start + cycle - 1n
+let sample_at = start + 3*cycle/2 - 2n
+let decide_at = start + 2*cycle - 1n
+let stop = start + 2*cycle
+set preset_at = $&preset_at
+set sample_at = $&sample_at
+set decide_at = $&decide_at
+set stop = $&stop
+set step = $&polarity_step
+
+* drawn threshold shift of the input pair, at the operating point before the supplies rise
+op
+let vth_shift_mv = (@n.xcmp.xm_in_p.nsg13_lv_nmos[vth] - @n.xcmp.xm_in_n.nsg13_lv_nmos[vth])*1e3
+set vth_shift_mv = $&vth_shift_mv
+
+* polarity: cl 2 lsb below rl must give dec high, then 2 lsb above must give dec low
+let preset = -$step
+alterparam preset=$&preset
+alterparam level=$step
+reset
+tran 1n $stop 0 5n
+meas tran supply find v(vdd) at=$preset_at
+meas tran dec_first find v(dec) at=$preset_at
+meas tran dec_second find v(dec) at=$decide_at
+let half = supply/2
+let polarity_ok = (dec_first gt half) * (dec_second lt half)
+print polarity_ok
+set threshold = $&half
+
+* bisection on the plate level after a high decision, and with two directions after a low one too
+* the plate range of 0.171 v moves the input by about 13 mv, six sigma of the offset
+foreach direction -1 1
+  if ($direction gt 0) and (directions lt 2)
+    break
+  end
+  set low = -0.171
+  set high = 0.171
+  set input_high = 0
+  set input_low = 0
+  set highs = 0
+  set lows = 0
+  repeat 11
+    let middle = ($low + $high)/2
+    set middle = $&middle
+    let preset = $direction*$step
+    alterparam preset=$&preset
+    alterparam level=$middle
+    reset
+    tran 1n $stop 0 5n
+    meas tran dec_preset find v(dec) at=$preset_at
+    meas tran dec_test find v(dec) at=$decide_at
+    meas tran rl_test find v(rl) at=$sample_at
+    meas tran cl_test find v(cl) at=$sample_at
+    let input = rl_test - cl_test
+    if (dec_preset gt $threshold) eq ($direction gt 0)
+      echo "Error: the decision before the bisection step came out the wrong way"
+    end
+    * dec high: cl is still below rl, so the plate goes higher
+    if dec_test gt $threshold
+      set low = $middle
+      set input_high = $&input
+      let count = $highs + 1
+      set highs = $&count
+    else
+      set high = $middle
+      set input_low = $&input
+      let count = $lows + 1
+      set lows = $&count
+    end
+  end
+  if ($highs eq 0) or ($lows eq 0)
+    echo "Error: the bisection did not find the trip point inside the plate range"
+  end
+  let offset = ($input_high + $input_low)/2
+  let residue = ($input_high - $input_low)/2
+  if $direction lt 0
+    set offset_after_high = $&offset
+    set residue_after_high = $&residue
+  else
+    set offset_after_low = $&offset
+    set residue_after_low = $&residue
+  end
+end
+
+* offset at the trip point, and the bracket left around it by the closest decisions
+let vth_shift_mv = $vth_shift_mv
+if directions lt 2
+  let offset_mv = $offset_after_high * 1e3
+  let residue_uv = $residue_after_high * 1e6
+  print offset_mv residue_uv vth_shift_mv
+else
+  let offset_mv = ($offset_after_high + $offset_after_low)/2 * 1e3
+  let hysteresis_mv = ($offset_after_high - $offset_after_low) * 1e3
+  let residue_uv = max($residue_after_high, $residue_after_low) * 1e6
+  print offset_mv hysteresis_mv residue_uv vth_shift_mv
+end
+.endc

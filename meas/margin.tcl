@@ -1,0 +1,188 @@
+source [file join [file dirname [file normalize [info script]]] code_error.tcl]
+
+namespace eval margin {
+    variable usage "usage: tclsh margin.tcl --wave FILE --levels FILE --vdd VOLTS --vref VOLTS"
+    variable trials {sel4 sel3 sel2 sel1 sel0}
+}
+
+proc margin::options {arguments {usage {}}} {
+    if {$usage eq {}} {
+        set usage $::margin::usage
+    }
+    set options [dict create]
+    if {[llength $arguments] % 2} {
+        error "option [lindex $arguments end] has no value\n$usage"
+    }
+    foreach {name value} $arguments {
+        switch -- $name {
+            --wave   { dict set options wave $value }
+            --levels { dict set options levels $value }
+            --vdd    { dict set options vdd $value }
+            --vref   { dict set options vref $value }
+            default  { error "unknown option $name\n$usage" }
+        }
+    }
+    foreach name {wave levels vdd vref} {
+        if {![dict exists $options $name]} {
+            error "--$name is required\n$usage"
+        }
+    }
+    foreach name {vdd vref} {
+        set value [dict get $options $name]
+        if {![wave::number? $value] || [wave::to_number $value] <= 0} {
+            error "--$name must be a positive number of volts, not $value"
+        }
+        dict set options $name [wave::to_number $value]
+    }
+    return $options
+}
+
+# one list of {time code residue vref} for each complete valid pulse
+proc margin::decisions {wave threshold} {
+    variable trials
+    set times [wave::times $wave]
+    set valid [wave::column $wave valid]
+    set clock [wave::column $wave cmpclk]
+    set columns {}
+    foreach trial $trials {
+        lappend columns [wave::column $wave $trial]
+    }
+    set line [wave::column $wave cl]
+    set replica [wave::column $wave rl]
+    set reference [wave::column $wave vref]
+
+    set pulses [dict get [wave::pulses $times $valid $threshold] pulses]
+    set rises [wave::rises $times $clock $threshold]
+
+    # a conversion owns the clock rises between the previous pulse's fall and its own rise
+    set conversions {}
+    set from [lindex $times 0]
+    foreach pulse $pulses {
+        lassign $pulse rise fall
+        set found {}
+        foreach time $rises {
+            if {$time > $from && $time < $rise} {
+                set code 0
+                foreach column $columns {
+                    set high [expr {[wave::at $times $column $time] > $threshold}]
+                    set code [expr {2 * $code + $high}]
+                }
+                set residue [expr {[wave::at $times $line $time] - [wave::at $times $replica $time]}]
+                lappend found [list $time $code $residue [wave::at $times $reference $time]]
+            }
+        }
+        lappend conversions $found
+        foreach time $rises {
+            if {$time >= $rise && $time <= $fall} {
+                error "cmpclk rises at [wave::plain [expr {$time * 1e6}]] us while valid is high in [dict get $wave path]"
+            }
+        }
+        set from $fall
+    }
+
+    set left 0
+    foreach time $rises {
+        if {$time > $from} {
+            incr left
+        }
+    }
+    if {$left > 0} {
+        puts stderr "note: $left cmpclk rises after the last complete valid pulse of [dict get $wave path] are ignored"
+    }
+    return $conversions
+}
+
+# least-squares slope of the residue against the trial code
+proc margin::slope {found} {
+    set count [llength $found]
+    set code_sum 0.0
+    set residue_sum 0.0
+    foreach decision $found {
+        lassign $decision time code residue
+        set code_sum [expr {$code_sum + $code}]
+        set residue_sum [expr {$residue_sum + $residue}]
+    }
+    set code_mean [expr {$code_sum / $count}]
+    set residue_mean [expr {$residue_sum / $count}]
+    set product 0.0
+    set square 0.0
+    foreach decision $found {
+        lassign $decision time code residue
+        set product [expr {$product + ($code - $code_mean) * ($residue - $residue_mean)}]
+        set square [expr {$square + ($code - $code_mean) ** 2}]
+    }
+    if {$square == 0} {
+        return {}
+    }
+    expr {$product / $square}
+}
+
+proc margin::main {arguments} {
+    set options [options $arguments]
+    set levels [code_error::levels [dict get $options levels] 0]
+    set wave [wave::read [dict get $options wave]]
+    set reference [dict get $options vref]
+    set conversions [decisions $wave [expr {[dict get $options vdd] / 2.0}]]
+
+    if {[llength $conversions] != [llength $levels]} {
+        error "[dict get $options wave] has [llength $conversions] complete valid pulses but [dict get $options levels] lists [llength $levels] conversions"
+    }
+    if {[llength [concat {*}$conversions]] == 0} {
+        error "[dict get $options wave] has no decision (no cmpclk rise inside a conversion)"
+    }
+
+    set worst {}
+    set worst_reference {}
+    set lsb_sum 0.0
+    set count 0
+    set index 0
+    foreach found $conversions entry $levels {
+        set level [lindex $entry 0]
+        if {[llength $found] != 5} {
+            error "conversion $index ([lindex $entry 1]) has [llength $found] cmpclk rises, expected 5"
+        }
+        set lsb [slope $found]
+        if {$lsb eq {} || $lsb == 0} {
+            error "conversion $index ([lindex $entry 1]) gives no slope of CL - RL against the trial code"
+        }
+        set lsb_sum [expr {$lsb_sum + abs($lsb)}]
+
+        set trial 4
+        foreach decision $found {
+            lassign $decision time code residue voltage
+            if {$code <= $level} {
+                set margin [expr {-$residue / $lsb}]
+            } else {
+                set margin [expr {$residue / $lsb}]
+            }
+            if {$worst eq {} || $margin < [lindex $worst 0]} {
+                set worst [list $margin $index $trial $level]
+            }
+            set offset [expr {$voltage - $reference}]
+            if {$worst_reference eq {} || abs($offset) > abs($worst_reference)} {
+                set worst_reference $offset
+            }
+            incr trial -1
+            incr count
+        }
+        incr index
+    }
+    set lsb_mean [expr {$lsb_sum / $index}]
+
+    lassign $worst margin conversion trial level
+    puts "margin_lsb = [wave::plain $margin]"
+    puts "margin_conversion = $conversion"
+    puts "margin_decision = $trial"
+    puts "margin_level = $level"
+    puts "lsb_mv = [wave::plain [expr {$lsb_mean * 1e3}]]"
+    puts "decisions = $count"
+    puts "vref_error_mv = [wave::plain [expr {$worst_reference * 1e3}]]"
+    puts "vref_term_lsb = [wave::plain [expr {abs($worst_reference) / $lsb_mean}]]"
+}
+
+if {[file normalize [info script]] eq [file normalize $argv0]} {
+    if {[catch {margin::main $argv} message]} {
+        puts stderr "margin: $message"
+        exit 1
+    }
+}

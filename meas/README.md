@@ -1,6 +1,6 @@
 # Measurements
 
-The code-error and droop figures are computed in Tcl from the waveforms that the benches write with ngspice's `wrdata`, with `wr_singlescale` and `wr_vecnames` set. Both scripts run under plain tclsh 8.6 and share the reader in wave.tcl. A signal is found by name whether or not it is wrapped in `v(...)`, in upper or lower case. Signals are interpolated linearly in time.
+The code-error, margin and droop figures are computed in Tcl from the waveforms that the benches write with ngspice's `wrdata`, with `wr_singlescale` and `wr_vecnames` set. The scripts run under plain tclsh 8.6 and share the reader in wave.tcl. A signal is found by name whether or not it is wrapped in `v(...)`, in upper or lower case. Signals are interpolated linearly in time.
 
 Every figure is printed on stdout as `name = value`. Any error in the input stops the script with a message on stderr and exit status 1, and no figure is printed. A wave file is refused when it has no column names on its first line, no data rows, a row of the wrong length, a field that is not a number, or a time that goes backwards.
 
@@ -21,6 +21,31 @@ The levels file gives the expected popcount of one conversion a line, in the ord
 
 With `--table`, a CSV file is written with one row a conversion and the columns `index`, `n`, `code`, `error` (signed) and `label`. It needs the csv package of tcllib.
 
+## Decision margin
+
+    tclsh meas/margin.tcl --wave FILE --levels FILE --vdd VOLTS --vref VOLTS
+
+The wave file is the one that the conversion benches write, and must contain `valid`, `cmpclk`, `sel4` to `sel0`, `cl`, `rl` and `vref`. The levels file is read as for the code error, except that not every level needs to appear. Each complete pulse of `valid` closes one conversion, which owns the rises of `cmpclk` after the previous pulse falls and before its own pulse rises. A conversion must own exactly five rises. Rises after the last complete pulse are ignored, with a note on stderr.
+
+At each rise (the crossing of half of `--vdd`) the residue x = V(CL) - V(RL) and the trial code D, read from the `sel` bits, are taken. The LSB of a conversion is the least-squares slope s of x against D over its five decisions, with its sign. The margin of a decision is -x/s when D <= n and x/s when D > n, in LSB. It is positive when the line was on the side that gives the right code, and ideally 0.5 LSB or more. A conversion whose trials all have one code gives no slope and is refused.
+
+| Figure | Meaning |
+|---|---|
+| `margin_lsb` | smallest margin over every decision |
+| `margin_conversion` | conversion that holds it, counted from 0 in the order of the pulses |
+| `margin_decision` | its trial bit, from 4 (MSB) to 0 (LSB) |
+| `margin_level` | n of that conversion |
+| `lsb_mv` | mean of \|s\| over every conversion, in mV |
+| `decisions` | number of decisions read |
+| `vref_error_mv` | V(VREF) - `--vref` at a rise, the one of largest size, with its sign |
+| `vref_term_lsb` | the size of `vref_error_mv` divided by `lsb_mv` |
+
+## Conversion benches
+
+    tclsh meas/conversion.tcl --wave FILE --levels FILE --vdd VOLTS --vref VOLTS
+
+This is the post of every conversion bench. It runs code_error.tcl and margin.tcl on the same files, each in its own tclsh, and prints the figures of both only when both succeed. A bench gives the corner's reference as `--vref $SIGNOFF_VREF`, because signoff exports every entry of a corner's `params` to a post as `SIGNOFF_` and the upper-case name.
+
 ## Droop
 
     tclsh meas/droop.tcl --wave FILE --windows FILE
@@ -36,15 +61,18 @@ The wave file must contain `cl` and `rl`. The windows file has one window a line
 | t_end | the end of the last decision cycle |
 | label | optional |
 
-With x = V(CL) - V(RL), the LSB of a window is (x(t_hold) - x(t_start)) / (n + 0.5 - d). A window is refused when \|n + 0.5 - d\| is below 2, when its times are not in the order t_hold < t_start < t_end or fall outside the wave, or when its LSB is zero or negative, which means the share step has the wrong sign.
+With x = V(CL) - V(RL), the LSB of a window is (x(t_hold) - x(t_start)) / (n + 0.5 - d). A window is refused when \|n + 0.5 - d\| is below 2, when its times are not in the order t_hold < t_start < t_end or fall outside the wave, or when its LSB is zero or negative, which means the share step has the wrong sign. Only the change from t_start to t_end counts as droop, so the lines may still move between share and t_start.
 
 | Figure | Meaning |
 |---|---|
-| `droop_lsb` | largest \|x(t_end) - x(t_start)\| / LSB over every window |
-| `droop_cl_lsb` | largest \|V(CL)(t_end) - V(CL)(t_start)\| / LSB over every window |
+| `droop_lsb` | largest \|V(CL)(t_end) - V(CL)(t_start)\| / LSB over every window, the compute-line droop of the specification |
+| `droop_worst_window` | window that sets `droop_lsb`, counted from 1 in file order |
+| `droop_rl_lsb` | largest \|x(t_end) - x(t_start)\| / LSB over every window, CL against RL |
+| `droop_rl_worst_window` | window that sets `droop_rl_lsb` |
 | `lsb_mv` | LSB of the window that sets `droop_lsb`, in mV |
 | `windows` | number of windows |
-| `droop_window_K` | droop against RL of window K, counted from 1 in file order |
+| `droop_window_K` | droop of CL alone in window K |
+| `droop_rl_window_K` | droop of CL against RL in window K |
 
 ## Tests
 
