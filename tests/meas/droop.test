@@ -108,7 +108,7 @@ foreach {index file pattern} {
     3 garbled_time.wave {*line 4 goes back in time *}
     4 garbled_no_rows.wave {*has no data rows}
     5 garbled_no_names.wave {*has no column names on its first line *}
-    6 garbled_empty.wave {*is empty}
+    6 empty.wave {*is empty}
 } {
     test droop-garbled-wave-$index "a garbled wave file fails ($file)" -body {
         meas_test::failure [droop $file droop_drift.windows]

@@ -5,8 +5,15 @@ namespace eval meas_test {
     variable cases [file join $root tests cases meas]
 }
 
+# empty.wave is made here, empty, in the system's temporary folder, because a committed view that
+# signoff's [[rebuilt]] entries compare may not be empty; every other case is under tests/cases/meas
 proc meas_test::case {name} {
     variable cases
+    if {$name eq "empty.wave"} {
+        set handle [file tempfile path empty.wave]
+        close $handle
+        return $path
+    }
     file join $cases $name
 }
 

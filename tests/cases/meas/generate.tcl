@@ -243,7 +243,6 @@ write_text garbled_time.wave \
 write_text garbled_no_rows.wave " time  v(cl)  v(rl)\n"
 write_text garbled_no_names.wave \
     " 0.0e+00  7.5e-01  7.5e-01\n 1.0e-07  7.5e-01  7.5e-01\n"
-write_text garbled_empty.wave ""
 
 # droop cases
 
