@@ -1,21 +1,22 @@
 * column and sar logic on the bench's supplies and clock; the deck gives period, rsource and the stimulus
 
-* supplies; vref through the 10 ohm output impedance that the datasheet states for the reference
-* every supply ramps up from zero, so the operating point is unique and the comparator's sr latch
-* settles to a rail on its own instead of at the metastable point that a dc solution can pick
-* the ramp takes 100 ns and vdd has 100 pf of supply decoupling: with a 10 ns ramp and vdd behind
-* its 1 ohm alone, some corners and mismatch samples stopped with a timestep too small during the
-* ramp or on node vdd (doc/failures.rst); the decoupling leaves the mean supply current unchanged
-vdd vdd_source 0 pwl(0 0 100n {vdd})
+* supplies; vref through the 10 ohm output impedance that the datasheet states for the reference,
+* and 100 pf of supply decoupling on vdd, without which vdd behind its 1 ohm alone stopped some runs
+* with a timestep too small on node vdd (doc/failures.rst)
+vdd vdd_source 0 {vdd}
 rvdd vdd_source vdd 1
 cvdd vdd 0 100p
-vref vref_source 0 pwl(0 0 100n {vref})
+vref vref_source 0 {vref}
 rvref vref_source vref 10
 
 * kit buffers on their own supplies drive the logic pins, the write pins and the x inputs, so their
 * charge is counted
-vbuffers buffers 0 pwl(0 0 100n {vdd})
-vinputs inputs 0 pwl(0 0 100n {vdd})
+vbuffers buffers 0 {vdd}
+vinputs inputs 0 {vdd}
+
+* the run starts from the operating point at full supply; RESET clears the comparator's sr latch, so
+* that point is unique (supplies ramped from zero instead stopped some corners with a timestep too
+* small during the ramp)
 
 * bench clock, rising edges at (m + 1/2) periods
 vclk clk_source 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})

@@ -49,7 +49,7 @@ xrow_offset vdd 0 offset_row offset_rrst vref vdd 0 row_driver
 * reset switches and comparator as in the column
 xreset_cl reset cl vref vdd 0 reset_switch
 xreset_rl reset rl vref vdd 0 reset_switch
-xcmp rl cl cmpclk dec vdd 0 comparator
+xcmp rl cl cmpclk reset dec vdd 0 comparator
 xload_p dec_b dec vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xload_n dec_b dec 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

@@ -10,14 +10,14 @@ vinp_free inp_free 0 {vref+1m}
 vinn_free inn_free 0 {vref}
 vclk clk_source 0 pulse(0 {vdd} {cycle/2-0.5n} 1n 1n {cycle/2-1n} {cycle})
 rclk clk_source clk 1k
-xfree inp_free inn_free clk dec_free vdd 0 comparator
+xfree inp_free inn_free clk 0 dec_free vdd 0 comparator
 
 * biased copy: clock held high, tail store held at the halfway voltage, latch outputs held at ground
 * so the latch cannot regenerate; the first-stage outputs are fed from vdd through noiseless
 * inductors, which leaves the input pair's own noise as the only source at the output
 vinp inp 0 dc {vref} ac 1
 vinn inn 0 {vref}
-xbiased inp inn vdd dec_biased vdd 0 comparator
+xbiased inp inn vdd 0 dec_biased vdd 0 comparator
 vstore xbiased.tail_store 0 {store_bias}
 vout_p xbiased.out_p 0 0
 vout_n xbiased.out_n 0 0

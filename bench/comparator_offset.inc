@@ -45,7 +45,7 @@ cwire_cl cl 0 20f
 cwire_lines cl rl 4f
 
 * comparator and its load
-xcmp rl cl clk dec vdd 0 comparator
+xcmp rl cl clk 0 dec vdd 0 comparator
 xload_p dec_b dec vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xload_n dec_b dec 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

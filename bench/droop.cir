@@ -4,12 +4,12 @@ compute-line droop from share to the last decision
 .include tests/cases/droop/timing.inc
 .param rsource=1k
 
-* supplies ramped from zero in 100 ns with 100 pf on vdd, as in the conversion benches; vref through
-* its stated 10 ohm
-vdd vdd_source 0 pwl(0 0 100n {vdd})
+* supplies as in the conversion benches: 100 pf of decoupling on vdd and vref through its stated
+* 10 ohm; reset is high at the operating point, which clears the comparator's sr latch
+vdd vdd_source 0 {vdd}
 rvdd vdd_source vdd 1
 cvdd vdd 0 100p
-vref vref_source 0 pwl(0 0 100n {vref})
+vref vref_source 0 {vref}
 rvref vref_source vref 10
 
 * weights, inputs and the column's control pins, 1 kohm and 1 ns edges

@@ -1,5 +1,5 @@
 * comparator: double-tail dynamic latch with an sr latch that holds DEC
-.subckt comparator INP INN CLK DEC VDD VSS
+.subckt comparator INP INN CLK RST DEC VDD VSS
 
 * clock input, minimum size so the bridge sees one small gate
 xm_clk_in_p clk_b CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -58,7 +58,7 @@ xm_clr_n clear_b out_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p 
 
 * sr latch, symmetric nand pair of near-minimum gates: every evaluation sets or clears it
 * it is not skewed: no sizing makes an operating point at full supply pick one state, and a 4:1 skew
-* made ngspice stop with a timestep too small as dec switched
+* made ngspice stop with a timestep too small as dec switched; RST clears it instead (below)
 xm_q_p1 q set_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_q_p2 q q_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_q_n1 q set_b q_mid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -69,6 +69,16 @@ xm_qb_n1 q_b clear_b qb_mid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p 
 xm_qb_n2 qb_mid q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * output driver, minimum size for the logic's input
+* clear on RST (the column's RESET), so DEC is low from power-up and in every reset cycle, before the
+* first evaluation sets it; at full supply the latch alone has a metastable dc solution, and the
+* operating point landed there at ss_cold with 1 to 41 ua through both nand gates
+* RST's own input inverter, minimum size: the pin drives one small gate
+xm_rst_p rst_b RST VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_rst_n rst_b RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* pulls q_b high against the nand's two series 0.3 um nmos when the latch held DEC high: 1 um of pmos
+* outdrives them at every corner; off whenever RST is low, so decisions never see it
+xm_hold_clear q_b rst_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 xm_out_p DEC q_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_out_n DEC q_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends comparator
