@@ -6,15 +6,15 @@ StackCap Column computes n, the number of rows out of 16 whose stored weight W a
 Principle
 ---------
 
-Every unit is one cap_cmim of 1.8 um by 1.8 um (5.15 fF). Its top plate is on the compute line CL and its bottom plate is driven, so the bottom-plate parasitic sits on a driven node. CL carries 16 row units, 31 DAC units (16, 8, 4, 2 and 1) and an offset cell of half a unit. Plates move between ground and VREF (0.75 V) and idle at ground.
+Every unit is one cap_cmim of 1.8 um by 1.8 um (5.15 fF). Its top plate is on the compute line CL and its bottom plate is driven, so the bottom-plate parasitic sits on a driven node. CL carries 16 row units, 31 DAC units (16, 8, 4, 2 and 1) and an offset unit of about half a unit. Plates move between ground and VREF (0.75 V) and idle at ground.
 
 During compute CL is held at VREF while each active row lifts its plate to VREF. At share CL is released and every row plate returns to ground, which lowers CL by n + 1/2 units of charge. Each decision then lifts a trial set of DAC plates (code D) to VREF, so that
 
     V(CL) - V(RL) = (D - n - 1/2) LSB,   LSB = VREF Cu / Ceff
 
-The comparison is a charge balance, so Ceff and the line parasitics drop out and only the ratio of units sets the result. The half unit places every threshold midway between two levels.
+The comparison is a charge balance, so Ceff and the line parasitics drop out and only the ratio of units sets the result. The offset unit places every threshold about midway between two levels (see the blocks below for its exact size).
 
-The comparator's positive input is a replica line RL of 47 replica units and a half unit, reset to VREF by a copy of CL's reset switch on the same edge. Kickback of the dynamic comparator and the reset switches' injection are therefore common mode. Each replica plate reaches ground through a copy of the bitcell's ground NMOS, so RL also matches CL while the plates settle.
+The comparator's positive input is a replica line RL of 47 replica units and a replica offset unit, reset to VREF by a copy of CL's reset switch on the same edge. Kickback of the dynamic comparator and the reset switches' injection are therefore common mode. Each replica plate reaches ground through a copy of the bitcell's ground NMOS, so RL also matches CL while the plates settle.
 
 Pins
 ----
@@ -30,7 +30,7 @@ Pins
      - 1.08 to 1.32 V
    * - VREF
      - supply
-     - plate level, 0.75 V, decoupled in the column with 1.2 pF of cap_cmim
+     - plate level, 0.75 V, from a source of at most 10 ohm output impedance, decoupled in the column with 1.2 pF of cap_cmim
    * - X0 to X15
      - in
      - wordline inputs, stable from the start of compute until COMPUTE falls
@@ -47,7 +47,7 @@ Pins
      - out
      - high when CL is below RL, held by an SR latch between decisions
 
-Every block that takes a logic signal has its own input stage, so no bridge or source drives a switch gate directly.
+Every block that takes a logic signal has its own input stage, so no bridge or source drives a switch gate directly. In every bench a kit standard cell (sg13g2_buf_2 on COMPUTE, which carries seventeen row drivers, sg13g2_buf_1 on the other logic pins and the X inputs) drives each of those pins from its own supply source, and that charge is counted in the power. The write pins WWL0 to WWL15 and WDATA come from their sources through 1 kOhm, and their charge is not counted (doc/failures.rst).
 
 Conversion
 ----------
@@ -103,9 +103,9 @@ Blocks
    * - dac_cell
      - input inverter and a plate driver that is an inverter between VREF and ground (0.6 um PMOS, 0.3 um NMOS)
    * - offset_cell
-     - half unit (1.26 um square, 0.502 of a unit) driven like a row with X and W both 1
-   * - replica_cell, replica_half_cell
-     - unit or half unit on RL with its plate held at ground by a copy of the bitcell's ground NMOS
+     - a 1.19 um cap_cmim (0.45 of a unit on the schematic, 0.46 extracted) behind a copy of the bitcell's read port with its PMOS gate on VSS, driven by a seventeenth row_driver with X tied high, so it acts as a row with X and W both 1
+   * - replica_cell, replica_offset_cell
+     - unit or offset unit on RL with its plate held at ground by a copy of the bitcell's ground NMOS
    * - reset_switch
      - 0.3 um minimum-length TG with its own input inverter and buffer, one on CL and one on RL
    * - comparator
@@ -113,92 +113,424 @@ Blocks
    * - write_driver, wordline_driver
      - inverters for the write bitlines and a buffer for each write wordline
    * - cap_array, stackcap_column
-     - the unit array with three end dummies on each line, and the column around it, typed out by spice/write_netlists.tcl
+     - the unit array with two dummies at each end of each line, exactly as drawn by layout/cap_array.py, and the column around it, typed out by spice/write_netlists.tcl
 
-Both lines carry an estimated wire load until the array is drawn: 20 fF to ground each (a TopMetal1 strip over 51 cells of 4 um at about 0.1 fF/um) and 4 fF between them (the two strips side by side at about 0.02 fF/um).
+The offset unit sits below half a unit because the extracted rows carry a little more charge than the ideal. Each row plate couples 0.087 fF to its own ROW, which rises while a W = 0 plate floats during compute, and that outweighs the charge that RRST leaves on the plate as it falls. With the offset unit at 0.46 the thresholds of random weights and of X all ones sit about equally either side of their ideal places.
 
-Results
--------
+Layout
+------
 
-All figures below are from the schematic with those estimated wire loads. None comes from an extracted layout, because the array is not drawn yet. They come from one ``signoff run signoff/column.toml`` (one bench at a corner can be rerun with ``signoff sim signoff/column.toml BENCH --corner CORNER``). Rows that are not met stand in signoff/pending.
+The unit array, cap_array, is drawn by layout/cap_array.py from the kit's PCells (cap_cmim, sg13_lv_nmos, sg13_lv_pmos) and plain shapes; layout/README.md gives its floorplan and ports. It is 7.0 um by 208 um (1456 um2), two columns of 52 slots on a pitch of 4.0 um, CL on the left and RL on the right, each under a TopMetal1 strip 1.8 um wide. From the bottom each column holds two dummy units, the 16 bitcells (replica cells on RL), the offset cell (replica offset cell), the 31 DAC cells from SEL0 to SEL4 (replica cells) and two more dummies. Each MIM sits on a Metal5 plate that covers the devices and wires below it, and a VSS Metal5 shield 0.2 um wide lies on every slot boundary, so every unit sees grounded metal above and below it and not its neighbour's plate.
 
-.. list-table:: Code error and power, schematic
-   :header-rows: 1
+.. figure:: plots/cap_array.png
 
-   * - Corner
-     - Code error, 500 kS/s (46 conversions)
-     - Code error, 50 kS/s (17 conversions)
-     - Power, 500 kS/s
-     - Power, 50 kS/s
-     - Memory read errors (16 rows)
-   * - tt, 1.20 V, 27 C
-     - 0 LSB
-     - 0 LSB
-     - 0.39 uW
-     - 0.051 uW
-     - 0
-   * - ss_cold, 1.08 V, 0 C
-     - 0 LSB
-     - 0 LSB
-     - 0.30 uW
-     - 0.037 uW
-     - 0
-   * - ff_hot, 1.32 V, 70 C
-     - 0 LSB
-     - 0 LSB
-     - 0.72 uW
-     - 0.21 uW
-     - 0
-   * - sf_cold, 1.08 V, 0 C
-     - 0 LSB
-     - not run
-     - 0.30 uW
-     - not run
-     - 0
-   * - fs_hot, 1.08 V, 70 C
-     - 0 LSB
-     - not run
-     - 0.36 uW
-     - not run
-     - 0
+   The lower end of the drawn array: dummies, then bitcells 0 to 2 on CL (left) and replica cells on RL (right). Drawn by layout/plot_cap_array.py from build/layout/cap_array.gds.
 
-.. figure:: plots/code_against_popcount.png
-
-   Code against popcount at 500 kS/s, every corner, schematic (bench conversion_500k in one ``signoff run``, drawn by tools/plot_datasheet.py; points of the corners are spread sideways to be seen).
-
-conversion_1m, the 500 kS/s bench with an 8 MHz clock, gives 0 LSB of code error at all five corners (a stretch row).
-
-The limits are 1 LSB of code error at every corner and 1.5 uW and 0.2 uW of power at tt. The project's own row code_exact_500k holds the 500 kS/s code error at 0 LSB at every corner without mismatch. conversion_50k runs only at the corners that its rows name (tt, ss_cold and ff_hot).
-
-.. list-table:: Other figures, schematic
+.. list-table:: Drawn array, extracted (signoff/cap_array.toml, CI run of 2026-12-25)
    :header-rows: 1
 
    * - Figure
      - Value
      - Limit
+   * - DRC errors (kit's KLayout deck) and LVS
+     - 0, matched
+     - 0, matched
+   * - C(RL) against C(CL)
+     - -0.087 % at tt (-0.080 % at ss_cold, -0.095 % at ff_hot)
+     - within 2 %
+   * - offset unit against a row unit
+     - 0.465 at tt (0.463 at ss_cold, 0.468 at ff_hot)
+     - 0.43 to 0.49 (design 0.46)
+   * - worst sum of switching-net coupling times swing, ff_hot
+     - 0.016 LSB
+     - 0.07 LSB
+   * - worst bitcell plate's coupling to the other plates
+     - 0.0034 LSB at tt (0.0036 at ff_hot)
+     - 0.03 LSB
+   * - bottom-plate parasitic of one unit
+     - 3.47 fF
+     - reported
+   * - total capacitance of CL (tt; ss_cold to ff_hot)
+     - 286 fF (309 fF to 263 fF)
+     - reported
+   * - farthest N+ point from a substrate tie (LU.b), and wide-line spacing markers
+     - 4.044 um, 0 (layout/rules.py in make test)
+     - 20 um, 0
+
+The fault dac_top_plate, a DAC unit whose top plate misses the line, fails the array's LVS in the same run.
+
+Results
+-------
+
+Every figure below names its run and says where it comes from. Unless a table says otherwise, the figures come from the CI run of 2026-12-25 (``.ci/run`` on a clean clone, which runs ``signoff run`` on signoff/column.toml and signoff/cap_array.toml), in which the whole-column benches simulate the extracted netlist of the drawn unit array (``signoff extract`` of build/layout/cap_array.gds, capacitance only) with every other block, and the kit buffers on the pins, from their schematics. comparator_offset and comparator_timing simulate the comparator's schematic on estimated line loads. One bench at one corner can be rerun with ``signoff sim signoff/column.toml BENCH --corner CORNER -j 1``. Rows that are not met, and parts not built yet, stand in signoff/pending.
+
+.. list-table:: Conversion on the extracted array, CI run of 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - 500 kS/s, 28 conversions: code error, smallest margin (level)
+     - 1 MS/s, 28 conversions: code error, smallest margin (level)
+     - 50 kS/s, 17 conversions: code error, smallest margin (level)
+     - Memory read errors, 16 rows (smallest margin)
+     - LSB
+   * - tt, 1.20 V, 27 C
+     - 0 LSB, 0.457 LSB (0)
+     - 0 LSB, 0.458 LSB (0)
+     - 0 LSB, 0.457 LSB (0)
+     - 0 (0.464 LSB)
+     - 12.96 mV
+   * - ss_cold, 1.08 V, 0 C
+     - stopped: timestep too small
+     - 0 LSB, 0.465 LSB (8)
+     - 0 LSB, 0.474 LSB (16)
+     - 0 (0.461 LSB)
+     - 13.16 mV
+   * - ff_hot, 1.32 V, 70 C
+     - 0 LSB, 0.421 LSB (8)
+     - 0 LSB, 0.416 LSB (8)
+     - 0 LSB, 0.421 LSB (6)
+     - 0 (0.469 LSB)
+     - 12.73 mV
+   * - sf_cold, 1.08 V, 0 C
+     - 0 LSB, 0.468 LSB (8)
+     - stopped: timestep too small
+     - not run (no row at this corner)
+     - 4 (-0.530 LSB)
+     - 12.96 mV
+   * - fs_hot, 1.08 V, 70 C
+     - 0 LSB, 0.454 LSB (0)
+     - 0 LSB, 0.453 LSB (0)
+     - not run (no row at this corner)
+     - 0 (0.464 LSB)
+     - 12.96 mV
+
+The smallest margin is the residue on the lines, V(RL) - V(CL) just before the clock, at the decision closest to its threshold, in LSB; half an LSB is the most that the charge balance leaves. It holds the line's own errors (RRST and switch residue, droop, the offset unit's placement, coupling) and not the comparator's offset, which is budgeted below. The level is the popcount of the conversion that holds that decision.
+
+.. list-table:: Power on the extracted array, CI run of 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - 500 kS/s: total (column, pins)
+     - 1 MS/s: total (column, pins)
+     - 50 kS/s: total (column, pins)
+   * - tt, 1.20 V, 27 C
+     - 0.680 uW (0.460, 0.220)
+     - 1.342 uW (0.914, 0.428)
+     - 0.103 uW (0.066, 0.037)
+   * - ss_cold, 1.08 V, 0 C
+     - stopped: timestep too small
+     - 1.029 uW (0.720, 0.309)
+     - 0.065 uW (0.048, 0.017)
+   * - ff_hot, 1.32 V, 70 C
+     - 1.296 uW (0.805, 0.492)
+     - 2.258 uW (1.461, 0.797)
+     - 0.493 uW (0.239, 0.254)
+   * - sf_cold, 1.08 V, 0 C
+     - 0.531 uW (0.368, 0.163)
+     - stopped: timestep too small
+     - not run
+   * - fs_hot, 1.08 V, 70 C
+     - 0.614 uW (0.424, 0.191)
+     - 1.182 uW (0.822, 0.360)
+     - not run
+
+Power is VDD times the mean current from VDD and from the supplies of the kit buffers that drive the logic pins and the X inputs, plus VREF times the mean current that VREF sources, over whole conversions. The column's share is VDD and VREF; the pins' share is the buffers. At 500 kS/s and 1 MS/s it is taken over the 16 conversions of the fifteen-weights group, and at 50 kS/s over all 17 conversions with their idle cycles, which include one row write each. The limits are 1.5 uW at 500 kS/s and 0.2 uW at 50 kS/s, at tt. At ff_hot the leakage of the 24 buffers is most of the 50 kS/s figure.
+
+.. figure:: plots/code_against_popcount.png
+
+   Code against popcount at 500 kS/s, every corner, from the schematic with estimated wire loads, before the array was drawn (bench conversion_500k in an earlier CI run, drawn by tools/plot_datasheet.py; points of the corners are spread sideways to be seen). The plot was not redrawn from the CI run of 2026-12-25: its conversion_500k run at ss_cold stopped, and the script fails on a corner without a result.
+
+Error budget
+~~~~~~~~~~~~
+
+Each term is referred to the lines in LSB at tt (LSB = 12.96 mV, measured by conversion_500k from the step of the lines). A decision goes wrong when the terms together exceed half an LSB; the smallest margin already holds the line's terms, so the comparator's terms are set against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Value
+     - LSB
+     - Source and run
+   * - Comparator offset, sigma of 30 fixed-seed samples
+     - 2.12 mV
+     - 0.164
+     - comparator_offset at tt, schematic, CI
+   * - Comparator offset, three sigma
+     - 6.37 mV
+     - 0.491
+     - from the line above
+   * - Comparator input-referred noise, rms (estimate)
+     - 277 uV
+     - 0.021
+     - comparator_noise at tt, schematic, run of 2026-12-25 (doc/comparator.rst)
+   * - kT/C of the two lines, rms (estimate)
+     - 170 uV
+     - 0.013
+     - sqrt(2kT/C) with the extracted 286 fF of CL at 27 C, computed
+   * - Line errors at the closest decision (RRST and switch residue, offset unit placement), 0.5 LSB less the smallest margin
+     - 0.56 mV
+     - 0.043
+     - conversion_500k at tt, extracted, CI
+   * - Droop of CL alone, share to the last decision, ff_hot
+     - 0.92 mV
+     - 0.072
+     - droop, extracted, CI (limit 0.5 LSB)
+   * - Droop of CL against RL, ff_hot
+     - 0.054 mV
+     - 0.0043
+     - droop, extracted, CI (project row, 0.03 LSB)
+   * - VREF not recovered at a CMPCLK rise, worst of every conversion bench and corner
+     - 0.11 uV
+     - 8.4e-06
+     - conversion benches through 10 ohm, extracted, CI (project rows, 0.03 LSB)
+   * - Kickback: spread of the trip point over D = 0, 16 and 31
+     - 
+     - 0.0043
+     - comparator_line at ss_cold and fs_hot, extracted, CI (project row, 0.05 LSB)
+   * - Switching nets coupled to CL less RL, worst sum times swing, ff_hot
+     - 
+     - 0.0162
+     - array_caps, extracted, CI (project row, 0.07 LSB)
+   * - A bitcell plate's coupling to the other plates
+     - 
+     - 0.0034
+     - array_caps at tt, extracted, CI (project row, 0.03 LSB)
+
+With the comparator's offset at three sigma (6.4 mV, 0.49 LSB) the smallest margin at tt (0.457 LSB) is used up, so a column whose offset is beyond about 2.8 sigma may miss a decision near its threshold by one count, which the code-error limit of 1 LSB allows; the row code_exact_500k holds the codes exact without mismatch. The mismatch runs below show this.
+
+Corners where the ranges cross
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` runs each block's shortest bench once, outside CI, at three corners where the specification's ranges cross (tools/crossing_corners.toml): ff_hot_low (fast, 70 C, 1.08 V, where the reset switch's PMOS is off by only 0.11 V), ff_hot_wcs (fast transistors at 1.32 V and 70 C with the passives at their wcs corner) and ss_cold_bcs (slow transistors at 1.08 V and 0 C with the passives at bcs). The figures come from the run of 2026-12-25 (``signoff sim build/crossings/column.toml comparator_timing droop memory conversion_500k --corner ff_hot_low,ff_hot_wcs,ss_cold_bcs``, 58 CPU-minutes), on the extracted array. No case stopped working or missed a row's limit, so none is kept as a row or listed.
+
+.. list-table:: Crossings of the ranges, extracted array
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ff_hot_wcs
+     - ss_cold_bcs
+   * - conversion_500k code error, 28 conversions
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+   * - smallest decision margin (level)
+     - 0.455 LSB (8)
+     - 0.415 LSB (8)
+     - 0.466 LSB (3)
+   * - worst V(VREF) - VREF at a CMPCLK rise
+     - 1.0e-5 LSB
+     - 6.1e-6 LSB
+     - 9.0e-6 LSB
+   * - power at 500 kS/s, column and pins
+     - 0.80 uW
+     - 1.33 uW
+     - 0.49 uW
+   * - memory read errors, 16 rows (smallest margin)
+     - 0 (0.469 LSB)
+     - 0 (0.463 LSB)
+     - 0 (0.466 LSB)
+   * - droop of CL alone, share to last decision
+     - 0.066 LSB
+     - 0.053 LSB
+     - 0.061 LSB
+   * - droop of CL against RL
+     - 0.011 LSB
+     - 0.0047 LSB
+     - 0.0015 LSB
+   * - comparator decision errors at 4 and 8 MHz
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - comparator integration and decision time
+     - 8.0 ns, 10.0 ns
+     - 9.7 ns, 11.9 ns
+     - 13.1 ns, 15.4 ns
+   * - integration over the plate time constant
+     - 171
+     - 165
+     - 149
+
+Mismatch
+~~~~~~~~
+
+``make mismatch`` runs, outside CI, the 500 kS/s bench with 10 fixed-seed mismatch samples at tt and at ss_cold, and the memory bench with 30 samples at tt, all on the extracted array. The figures come from the run of 2026-12-25, made as ``signoff sim signoff/column.toml conversion_500k --corner tt --samples 10``, the same at ss_cold, and ``signoff sim signoff/column.toml memory --corner tt --samples 30`` (370 CPU-minutes in all), with the benches of that time: the write pins driven by ideal sources through 1 kOhm, every supply raised from zero in 10 ns, no decoupling on VDD, and the comparator's SR latch without its clear. The benches have changed since (doc/failures.rst), and make mismatch has not been run again with them. The smallest decision margin is read on the lines, so it holds the line's own errors (the mismatch of the units, the reset switches and the row drivers) but not the comparator's offset, which comparator_offset measures apart.
+
+.. list-table:: Mismatch samples, extracted array
+   :header-rows: 1
+
+   * - Bench and corner
+     - Samples run through
+     - Code error or rows read wrong
+     - Smallest margin on the lines
+     - Stopped
+   * - conversion_500k, tt
+     - 8 of 10
+     - 0 LSB in each
+     - 0.425 to 0.459 LSB (nominal 0.457)
+     - samples 3 and 5, "Timestep too small"
+   * - conversion_500k, ss_cold
+     - 8 of 10
+     - 0 LSB in each
+     - 0.423 to 0.462 LSB (nominal 0.465)
+     - samples 6 and 10, "Timestep too small"
+   * - memory, tt
+     - 29 of 30
+     - 0 rows in 26 samples; 8, 12 and 1 rows in samples 25, 29 and 30
+     - 0.440 to 0.472 LSB (nominal 0.464)
+     - sample 11, "Timestep too small"
+
+Read-back holds while the comparator's offset stays within the residue that a one-hot read leaves it, the smallest margin on the lines: 0.44 to 0.47 LSB over the samples, 5.7 to 6.1 mV at tt. In samples 25, 29 and 30 the comparator decided against a residue of that size, so its offset there was beyond about 5.9 mV; comparator_offset's 30 samples give a sigma of 2.12 mV and none beyond 4.63 mV, so the column's comparator showed a larger offset than that bench predicts, which is not explained yet. A one-hot read that misses by one count stays within the code-error limit of 1 LSB, and memory_readback is judged without mismatch. Both findings and the stopped runs stand in doc/failures.rst and signoff/pending.
+
+CI time
+~~~~~~~
+
+Each whole-column bench gives ``.tran`` its maximum step (10 ns; 40 ns at 50 kS/s, where 72 of every 80 cycles are idle), runs the conversion benches at ``reltol=1e-3``, and simulates every level once from fixed-seed patterns plus the all-ones and history cases, 28 conversions at 500 kS/s and 1 MS/s. The comparator's offset is one bisection of 11 decisions after a polarity step. In four conversions at tt, before the array was drawn, the maximum step of 10 ns took 165 s against 190 s without it, with the same codes and a power of 0.50697 uW against 0.50653 uW; ``reltol=1e-3`` then took 90 s against 165 s at 1e-4, with a smallest margin of 0.39765 LSB against 0.39750 LSB and a power of 0.50549 uW against 0.50697 uW.
+
+The table gives the time of each run in the CI run of 2026-12-25, read from the run folders by tools/bench_times.tcl, which ``make signoff`` prints last. Each bench's ``minutes`` in signoff/column.toml is at least twice its longest time here.
+
+.. list-table:: Time of each run, CI run of 2026-12-25 (minutes of one core)
+   :header-rows: 1
+
+   * - Run
      - Bench
-   * - Comparator offset sigma, 30 fixed-seed samples, tt
-     - 2.12 mV (mean -0.11 mV, samples -4.95 to +4.12 mV)
-     - 5 mV, and the project's 3 mV
+     - Corner
+     - Minutes
+   * - cap_array
+     - array_caps
+     - ff_hot
+     - 0.0
+   * - cap_array
+     - array_caps
+     - ss_cold
+     - 0.0
+   * - cap_array
+     - array_caps
+     - tt
+     - 0.0
+   * - column
+     - comparator_line
+     - fs_hot
+     - 4.1
+   * - column
+     - comparator_line
+     - ss_cold
+     - 4.7
+   * - column
      - comparator_offset
-   * - Droop from share to the last decision, CL against RL, ff_hot
-     - 0.0046 LSB
-     - 0.5 LSB
+     - tt
+     - 15.8
+   * - column
+     - comparator_timing
+     - ff_hot
+     - 0.5
+   * - column
+     - comparator_timing
+     - fs_hot
+     - 0.4
+   * - column
+     - comparator_timing
+     - sf_cold
+     - 0.4
+   * - column
+     - comparator_timing
+     - ss_cold
+     - 0.4
+   * - column
+     - comparator_timing
+     - tt
+     - 0.4
+   * - column
+     - conversion_1m
+     - ff_hot
+     - 9.3
+   * - column
+     - conversion_1m
+     - fs_hot
+     - 8.8
+   * - column
+     - conversion_1m
+     - sf_cold
+     - 7.8
+   * - column
+     - conversion_1m
+     - ss_cold
+     - 8.9
+   * - column
+     - conversion_1m
+     - tt
+     - 9.8
+   * - column
+     - conversion_500k
+     - ff_hot
+     - 9.7
+   * - column
+     - conversion_500k
+     - fs_hot
+     - 10.2
+   * - column
+     - conversion_500k
+     - sf_cold
+     - 11.4
+   * - column
+     - conversion_500k
+     - ss_cold
+     - 3.6
+   * - column
+     - conversion_500k
+     - tt
+     - 10.2
+   * - column
+     - conversion_50k
+     - ff_hot
+     - 13.2
+   * - column
+     - conversion_50k
+     - ss_cold
+     - 13.5
+   * - column
+     - conversion_50k
+     - tt
+     - 13.4
+   * - column
      - droop
-   * - Droop of CL alone, ff_hot
-     - 0.068 LSB
-     -
+     - ff_hot
+     - 4.9
+   * - column
+     - logic
+     - tt
+     - 0.0
+   * - column
+     - memory
+     - ff_hot
+     - 5.5
+   * - column
+     - memory
+     - fs_hot
+     - 5.5
+   * - column
+     - memory
+     - sf_cold
+     - 5.7
+   * - column
+     - memory
+     - ss_cold
+     - 5.2
+   * - column
+     - memory
+     - tt
+     - 5.7
+   * - fault reset_gate_to_vref
      - droop
-   * - LSB at tt
-     - 14.1 mV
-     -
-     - droop
+     - ff_hot
+     - 4.3
+   * - fault trial_bit_kept
+     - logic
+     - tt
+     - 0.0
 
-Power is VDD times the mean current from VDD plus the mean current sourced by VREF, over whole conversions. At 500 kS/s it is taken over the 17 conversions of the full-weight group, and at 50 kS/s over all 17 conversions with their idle cycles, which include one row write each. At ff_hot leakage is most of the 50 kS/s figure.
-
-Most of the drift of CL at ff_hot is common to RL, which the comparator rejects.
-
-The comparator's input capacitance is 11 fF, not the 50 fF of the first budget, so Ceff is about 276 fF and the LSB 14 mV. The line then swings from about 0.52 V to 0.97 V.
+``make check`` ran for 31 minutes on 8 cores and ended with SIGNOFF PASS for the drawn array and SIGNOFF FAIL for the column (memory read-back at sf_cold and two stopped runs, now in signoff/pending). The total is 194 CPU-minutes against the 180 of the budget; on two cores the runs would take at least 97 minutes if they packed evenly, within CI's 120.
 
 The conversion benches contain:
 
@@ -211,19 +543,15 @@ The conversion benches contain:
      - Conversions
    * - fifteen_weights
      - all ones but one row
-     - random, giving n = 0 to 15
+     - random, giving n = 0 to 15 once each
      - 16
-   * - full_weights
-     - all ones
-     - random, giving n = 0 to 16
-     - 17
    * - all_inputs
-     - 0, 1, 2, 3 and 8 rows
+     - 16, 0, 1, 2, 3 and 8 rows weighted
      - all ones
-     - 5
+     - 6
    * - history_w0_rows, after_history
      - one row
-     - all ones but the weighted row six times (n = 0), then all ones (the all_inputs case of n = 1), then n = 0 and n = 1 again
-     - 8
+     - all ones but the weighted row four times (n = 0), then all ones (the all_inputs case of n = 1), then n = 0 and n = 1 again
+     - 6
 
-Level 16 is reached only with all weights at 1, so it comes from one weight pattern. At 50 kS/s one row is written in each idle stretch and X is all ones, so the 17 conversions are n = 0 to 16 in turn.
+Level 16 is reached only with all weights at 1, so it comes from one weight pattern. At 50 kS/s all rows are written to 0 first, one row is written to 1 in each idle stretch and X is all ones, so the 17 conversions are n = 0 to 16 in turn. The memory bench writes a weight word and reads it back through 16 one-hot conversions.

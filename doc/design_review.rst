@@ -108,3 +108,58 @@ Second reading
      - moderate
      - The row driver breaks before it makes. Its TG enable comes from RRST through an inverter with a low trip point, so ROW rises only once RRST is near ground.
      - conversion_500k includes X all ones with n = 8.
+
+Review of the first column and of the drawn array
+-------------------------------------------------
+
+The landed column was read as a design review (netlists, benches, measurements, the sign-off configuration and the waveforms of conversion_500k at tt), and the plan was read again as changed for the drawn array. Figures in the last column come from the extracted array unless they say otherwise, and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The array's netlist could not pass LVS. The offset cell held nine MOS in one slot, and cap_array held three ideal wire capacitors.
+     - serious
+     - The offset cell is a unit of 0.46 behind a copy of the bitcell's read port with its PMOS gate on VSS, driven by a seventeenth row_driver with X tied high. cap_array.spice holds exactly what layout/cap_array.py draws, with two dummies at each end of each column, and the wire loads are gone with the extracted array.
+     - signoff/cap_array.toml: DRC clean and LVS matched (SIGNOFF PASS), and the fault dac_top_plate fails its LVS.
+   * - L2
+     - Switching wires coupled onto the floating line, 0.35 fF a DAC cell, and a sum over 51 nets could reach 0.3 LSB.
+     - serious
+     - Metal5 plates cover the lower metals, switching wires cross the gaps only at right angles, and a VSS Metal5 shield lies in every gap. The shield came from the first extraction, where neighbouring row plates coupled 0.71 fF and turned n = 8 into 9 (doc/failures.rst).
+     - array_caps: coupling_sum_lsb 0.016 LSB at ff_hot against 0.07, row_plate_coupling_lsb 0.0036 LSB against 0.03, both project rows of signoff/cap_array.toml.
+   * - L3
+     - RRST leaves 0.2 LSB on undriven W = 0 plates, twice its first budget line.
+     - serious against the budget
+     - The extracted rows also couple 0.087 fF from ROW to their own plate, of the other sign. The offset unit was sized on the extracted array (0.46 of a unit) so that the thresholds of random weights and of X all ones sit about equally either side of their ideal places.
+     - conversion_500k at every corner holds X all ones with n = 0 to 3 and 8. Its smallest margin is a project row, decision_margin_500k, at least 0.4 LSB.
+   * - L4
+     - VREF had not recovered when the comparator decided: the MSB trial was 0.10 LSB low at tt through 100 ohm.
+     - serious
+     - The datasheet states a reference output impedance of at most 10 ohm, and every bench drives VREF through 10 ohm into the column's 1.2 pF.
+     - The conversion benches print vref_term_lsb, the worst V(VREF) - VREF at a CMPCLK rise, held by vref_recovery_500k and vref_recovery_1m within 0.03 LSB.
+   * - L5
+     - Power was under-counted, because ideal bridges drove the logic pins and the X inputs.
+     - serious against the row
+     - Kit buffers (sg13g2_buf_2 on COMPUTE, sg13g2_buf_1 elsewhere) on their own supplies drive RESET, COMPUTE, SEL4 to SEL0, CMPCLK and the sixteen X inputs, and power_uw adds both supplies' charge at VDD. The write pins stay on their sources: with buffers on them conversion_50k at tt read wrong counts (doc/failures.rst), so their charge is not counted.
+     - power_500k and power_50k, which print the column's and the pins' shares.
+   * - L6
+     - polarity_ok gated nothing, comparator_timing was not in the configuration, and the planned check on the line could find no trip point at D = 0 or 31.
+     - serious
+     - Project rows on polarity_ok (each of 30 samples), on decision errors at 4 and 8 MHz and on integration time at every corner, and comparator_line on the extracted array, where the DAC steps to D = 0, 16 and 31 while a bisection moves a bench cap_cmim on CL against an identical one on RL held still, and the trip point is read as the input across the comparator. tests/logic/cosim_check.cir is deleted.
+     - comparator_polarity, comparator_decisions_4m and _8m, comparator_integration and comparator_line_spread in signoff/column.toml.
+   * - L7
+     - CI needed about 360 CPU-minutes, more than a machine of two cores can give in 120 minutes.
+     - serious
+     - Every cosimulated deck caps its step at 10 ns, reltol is 1e-3 in the conversion benches (the smallest margin moved by 0.0002 LSB), the 500 kS/s and 1 MS/s benches hold 28 conversions, and the offset is a bisection of 11 decisions after one polarity step.
+     - The table of bench times in doc/datasheet.rst, from the last CI run, and ci_time in signoff/pending while the total is above 180 CPU-minutes.
+   * - L8
+     - Smaller faults: the droop window and case, exact codes only at 500 kS/s, the offset unit's ratio, the memory read with mismatch, the latch started by ``.ic``, three dummies a column.
+     - moderate
+     - The droop window runs from share to the last decision's clock with the high line at n = 0 and D = 16, and droop_lsb is CL alone. code_exact_50k holds the 50 kS/s codes. array_caps prints the offset unit's ratio. make mismatch reads the memory with every offset sample. The comparator takes RESET and clears its SR latch while it is high, so no bench sets the latch, and the whole-column benches start from a unique operating point (a ramp of their supplies, tried first, stopped some corners with a timestep too small; doc/failures.rst). Two dummies stand at each end.
+     - droop and droop_against_replica at ff_hot, code_exact_50k, offset_ratio in signoff/cap_array.toml, make mismatch (outside CI).

@@ -38,7 +38,7 @@ Fix: the benches set ``.ic v(xcolumn.cl)={vref} v(xcolumn.rl)={vref}`` and start
 Looser tolerance stopped the droop bench
 ----------------------------------------
 
-With ``reltol=1e-3`` the droop bench stopped at 9.9 us with "timestep too small" on node vdd at tt. The whole-column benches keep ``method=gear reltol=1e-4``.
+With ``reltol=1e-3`` the droop bench stopped at 9.9 us with "timestep too small" on node vdd at tt. The droop bench keeps ``method=gear reltol=1e-4``. The conversion and memory benches, which now raise their supplies from zero and give ``.tran`` its maximum step, run at ``reltol=1e-3``: in four conversions at tt, before the array was drawn, that halved the run time (165 s to 90 s) and moved the smallest margin by 0.0002 LSB and the power by 0.3 %.
 
 Rejected steps reached back past the logic
 ------------------------------------------
@@ -132,3 +132,115 @@ Bench leakage (``make leakage``) holds a 0.15 um wide device of each kind off, w
      - 0.0035
 
 An NMOS leaks up to 15 times more at 1 um than at 0.13 um, so every NMOS that holds charge on a line or a plate stays at 0.13 um. A longer PMOS leaks less, but the PMOS switches stay short too, because their injection grows with length and the replica copy only cancels what is common to both lines.
+
+Layout rules met while drawing the array
+----------------------------------------
+
+The first drawing of cap_array failed the kit's DRC in five places. Every via pad of 0.2 by 0.29 um on Metal2 to Metal4 was under the minimum area of 0.144 um² (M2.d to M4.d), so the pads are now about 0.21 by 0.70 um, laid in whichever direction has no row line. The substrate tie of 0.3 um square was under the minimum active area (Act.d) and is now 0.3 by 0.45 um. Contacts and vias at wire ends lacked their 0.05 um end cap (M1.c1, V1.c1, V2.c1). Via pads on Metal3 sat 0.165 um from the next rail (M3.b), so the rail itself now serves as the pad.
+
+Offset unit under a full-length plate
+-------------------------------------
+
+With the offset slot's Metal5 plate stretched like the others, the offset unit's extracted charge came to 0.64 of a unit at tt against its design value of 0.6, because the strip over the plate adds about the same fringe capacitance to the smaller MIM as to a full one. The offset slot's plate is now 2.59 um long, the MIM's enclosure, and the ratio is 0.618 at tt, 0.616 at ss_cold and 0.620 at ff_hot (array_caps, signoff/cap_array.toml).
+
+Floating row plates coupled through the stretched plates
+--------------------------------------------------------
+
+The first whole-column run on the extracted array (conversion_500k at tt) read X all ones with n = 1, 2, 3 and 8 one count high, with a smallest decision margin of -0.21 LSB at n = 8, where the schematic had given +0.40 LSB. In the extracted netlist each bitcell's plate couples 0.71 fF to each neighbouring bitcell's plate across the 0.24 um gap of the stretched Metal5 plates, and 0.088 fF to its own ROW net. During compute the plate of a row with X = 1 and W = 0 floats while a neighbouring W = 1 plate rises to VREF, so it rises by about 54 mV and returns to ground at share, an error of about 0.07 LSB for each such neighbour.
+
+Cause: the stretched plates shield the lower metals from the strip, but their gaps couple neighbouring plates, and a W = 0 plate is undriven during compute.
+
+Fix: a Metal5 strip 0.2 um wide, tied to VSS, lies on every slot boundary of both columns, and the plates are 3.32 um long, at the wide-metal space from it. Neighbouring row plates now couple 0.015 fF, and array_caps prints the worst row plate's coupling to the other row plates and the offset plate over its own capacitance (row_plate_coupling_lsb, 0.0034 LSB at tt against 0.156 before). In the same run all 28 conversions of conversion_500k at tt came out exact, with a smallest margin of 0.31 LSB.
+
+Offset unit centred on the extracted rows
+-----------------------------------------
+
+With the shields in, the thresholds of conversion_500k at tt sat 0.12 LSB (random weights) to 0.19 LSB (X all ones) above their ideal places, and the smallest margin was 0.31 LSB at X all ones with n = 0. The offset unit then weighed 0.611 of a unit extracted, chosen on the schematic to offset the RRST residue, which extraction turns round: each row plate also couples 0.087 fF to its own ROW, which rises while a W = 0 plate floats, and the larger extracted plate capacitance shrinks the residue.
+
+Fix: the offset unit is a 1.19 um MIM, 0.45 of a unit on the schematic and 0.463 to 0.468 extracted (array_caps at tt, ss_cold and ff_hot). The next run of conversion_500k at tt was exact with a smallest margin of 0.46 LSB, again at X all ones with n = 0.
+
+A skewed SR latch did not define its start
+------------------------------------------
+
+The comparator benches had set the SR latch with ``.ic v(xcmp.q)=0``. Without it, a latch skewed 4 to 1 came up from the operating point with q high at tt, q low at ss_cold, ff_hot and fs_hot, and at the metastable point at sf_cold, and the reverse skew failed at other corners. In the whole column at tt the operating point left q and q_b both at 0.58 V and DEC at 0.50 V until the first decision. The skew also stopped ngspice with "timestep too small" as DEC switched.
+
+Cause: a static latch has three solutions at DC, and the operating point takes whichever the solver finds first.
+
+Fix: the latch is symmetric again, no bench has an ``.ic`` on it, and every bench ramps its supplies from zero in 10 ns, so the operating point is unique and the latch settles to a rail during the ramp. In a short conversion run the latch stood at a rail 200 ns after the ramp at tt, sf_cold and ss_cold, and the first conversions after reset were right with margins of 0.47 LSB. The whole-column benches later went back to the operating point at full supply, with the latch cleared by RESET, because the ramp stopped some corners (below).
+
+Decisions near the threshold with the default truncation tolerance
+--------------------------------------------------------------------
+
+With ngspice's default trtol of 7 the comparator benches judged decisions near the threshold poorly. One mismatch sample's offset moved by 0.5 mV with the maximum step, the nominal hysteresis read -0.7 to -1.1 mV, the trip point on the line read -0.076 LSB at tt, and one sample stopped with "timestep too small" on vref.
+
+Fix: the comparator decks set ``trtol=1``. Sample 14 then gave -1.2089 mV at maximum steps of 5, 2 and 0.5 ns.
+
+First decision at 8 MHz after power-up
+--------------------------------------
+
+In comparator_timing the first decision at 8 MHz came out wrong, because VREF was still settling behind its 10 ohm and the 1.2 pF of decoupling when the first reset opened. The first cycle now starts 200 ns after the supply ramp.
+
+Trip point on the real lines read from the nudge
+------------------------------------------------
+
+comparator_line first read the trip point as the bench unit's nudge over VREF, searched within half an LSB. On the extracted array at ss_cold it stopped with "no trip point within half an lsb" at D = 16 and D = 31: every decision of the bisection came out the same way.
+
+Cause: the bench's cap_cmim on CL, stepped down by D times VREF, was meant to return exactly the DAC's charge, but each drawn unit carries about 0.3 fF of fringe from its stretched plate and strip that a bare cap_cmim lacks, so at D = 16 and D = 31 the bench unit gave back less charge than the trial took by more than the half LSB of the search.
+
+Fix: the bench measures the LSB as the step of V(RL) - V(CL) for one unit of nudge at D = 0, searches the nudge over two LSB either side, and reads the trip point as V(RL) - V(CL) just before CMPCLK rises, midway between the closest high and low decisions. At ss_cold the spread over D is then 0.0004 LSB and at fs_hot 0.0042 LSB (runs of 2026-12-25, extracted array).
+
+Timestep collapse in five mismatch samples
+------------------------------------------
+
+In ``make mismatch`` (run of 2026-12-25, extracted array) five of 53 runs stopped with "Timestep too small": conversion_500k samples 3 and 5 at tt (at 6.4 ns, while the supplies were still rising, and at 57.3 us), samples 6 and 10 at ss_cold (44.5 us and 59.5 us) and memory sample 11 at tt (1.37 us). The log names no node ("cause unrecorded"); just before the failure of sample 3 the kit's rhigh model in the comparator's tail resistor warned that its voltage exceeded its vmax. Every other sample converted exactly.
+
+Cause: the deck of sample 3, cut to 1 us and run again by hand with the same seed, failed at 6.4 ns again at ``reltol=1e-3`` and ran through at 1e-4, so the tolerance of the conversion benches plays a part; the ramp of the supplies and the bare VDD node were the other part (next entries).
+
+Fix: at 1e-4 the conversion benches take about twice as long, which CI's time budget does not hold, so they stay at 1e-3. The benches now start from the operating point with 100 pF on VDD (below); the decks of samples 3 and 11, changed that way and cut short past their failure points, ran through. make mismatch has not been run again with the present benches, and the stopped samples stand in signoff/pending.
+
+Read-back lost in three mismatch samples
+----------------------------------------
+
+In ``make mismatch`` (run of 2026-12-25, memory at tt with 30 fixed-seed samples, extracted array, write pins then still driven by ideal sources) 26 of the 29 samples that ran through read all 16 rows back, and sample 11 stopped with "Timestep too small". Sample 29 read all twelve stored ones as 0, sample 25 read four stored zeros as 1 and four stored ones as 2, and sample 30 read one stored one as 0. In each of them the smallest residue on the lines at any decision was still 0.45 to 0.46 LSB (margin_lsb), so the lines were right and the comparator decided against a residue of about half an LSB (5.9 mV at tt): in samples 25 and 30 for some rows only, where the row's own residue was a little smaller.
+
+Cause: the comparator's offset in those samples exceeded the half LSB that a one-hot read leaves it. comparator_offset gives a sigma of 2.12 mV over its own 30 samples (largest 4.63 mV), so three samples of 29 beyond about 5.9 mV point to a larger offset in the column than in that bench, which has not been explained; the memory bench does not measure each sample's offset.
+
+Fix: none yet. Exact read-back under mismatch needs a smaller comparator offset (a larger input pair, or a trim), which the specification does not ask for: its memory_readback row is judged without mismatch and is met at every corner, and a one-hot read that misses by one count is within the code-error limit of 1 LSB. The finding stands in signoff/pending.
+
+Timestep collapse at the supply ramp and on node vdd
+----------------------------------------------------
+
+A CI run of 2026-12-25 stopped two benches with "Timestep too small": memory at ff_hot at 4.6 ns, while the supplies were still rising, and droop at ff_hot at 10.2 us with "trouble with node vdd", although droop runs at ``reltol=1e-4``. Both had come out right in earlier runs of nearly the same decks, and five mismatch samples had stopped the same way (above).
+
+Cause: two stiff spots of the benches rather than of the column. All supplies rose from zero in 10 ns, which the benches did only so that the comparator's SR latch would not start at its metastable point, and VDD reached the column through its 1 ohm with nothing but the devices' own capacitance on the node.
+
+First fix, rejected: supplies raised in 100 ns with 100 pF of decoupling on VDD. Short reruns of the four failing decks ran through, but the next CI run stopped four other runs, three of them during the ramp (conversion_50k at tt at 55 ns, conversion_500k and conversion_1m at sf_cold) and conversion_1m at ss_cold at 22.3 us.
+
+Fix: the whole-column benches start from the operating point at full supply, as they did before the ramp, and keep the 100 pF on VDD; the comparator takes the column's RESET and clears its SR latch while it is high (doc/comparator.rst), so the latch no longer needs the ramp. In short runs of the failing decks started from the operating point, before the clear was added (memory and droop at ff_hot, conversion_50k at tt, conversion_500k and conversion_1m at sf_cold, conversion_1m at ss_cold past 22.3 us, conversion_500k sample 3 and memory sample 11 of the mismatch runs), every one ran through. With the ramp alone memory sample 11 had still stopped at 1.37 us, with the decoupling alone memory at ff_hot at 4.7 ns, and ``rshunt=1e12`` left both failing. The decoupling carries no charge on average, so power is unchanged.
+
+Buffered write pins and a wrong count at 50 kS/s
+------------------------------------------------
+
+With kit buffers (sg13g2_buf_1 on the logic pins' supply) between the stimulus and WWL0 to WWL15 and WDATA, conversion_50k at tt read n = 11 from its sixth conversion on (CI run of 2026-12-25, extracted array): the residues on the lines matched n = 11 at every decision of those conversions, so the comparator and the logic followed the lines, and ss_cold and ff_hot read every level right. A rerun of that deck with probes, cut at 150 us, showed the bitcells holding the written pattern before and after the sixth write and the other wordlines low through it.
+
+Cause: not found. The line read five more rows than the bitcells held.
+
+Fix: none in the column. The write pins are back on their sources through 1 kOhm, unbuffered, as in every earlier run, and the same deck so changed read its first seven levels right. Their charge, a few femtocoulombs a write into the wordline and write drivers' input gates, is not counted in power_uw, which signoff/pending says.
+
+Timestep collapse of conversion_500k at ss_cold in the last CI run
+------------------------------------------------------------------
+
+In the CI run of 2026-12-25 on the present design, conversion_500k at ss_cold stopped at 20.0 us with "Timestep too small" ("cause unrecorded"). The previous CI run, whose design differed only in kit buffers on the write pins, ran the same bench at ss_cold through with every code exact and a smallest margin of 0.465 LSB.
+
+Cause: not found beyond what the mismatch runs showed: at ``reltol=1e-3`` the conversion benches stop in a few runs in twenty, at times that move with any change of the deck, and at ``reltol=1e-4`` the one such deck that was rerun ran through.
+
+Fix: none yet. ``reltol=1e-4`` in the conversion benches would roughly double their time, to about 300 CPU-minutes for CI; the rows that this run left unmeasured stand in signoff/pending.
+
+Four rows read wrong at sf_cold
+-------------------------------
+
+In the CI run of 2026-12-25 on the present design (write pins on their sources, benches from the operating point, latch cleared by RESET), the memory bench at sf_cold read rows 12 to 15 wrong: three stored ones as 0 and a stored zero as 1, with a smallest margin of -0.53 LSB, so the lines themselves carried the wrong charge. The other four corners read all 16 rows right, and so did every corner in the CI run before it, whose only difference was kit buffers on the write pins.
+
+Cause: not found.
+
+Fix: none yet; memory_readback stands in signoff/pending with this figure.

@@ -6,11 +6,11 @@ StackCap Column is a 16-row charge-domain compute-in-memory column on IHP SG13G2
   X0..X15 ──> row drivers ──ROW/RRST──> 16 bitcells ──┐ unit caps
   WWL0..15, WDATA ──> write port ──WBL/WBLB──┘         │
   SEL[4:0] ──> 31 dac cells (16 8 4 2 1) ──────────────┤ compute line CL
-  COMPUTE ──> offset cell (half unit) ─────────────────┤
+  COMPUTE ──> offset cell (0.46 unit) ────────────────┤
   RESET ──> reset switch ─── VREF ────────────────────>┤
                                                         ├──> comparator INN
   RESET ──> reset switch ─── VREF ──> replica line RL ──┴──> comparator INP ──> DEC
-            47.5 replica units                 CMPCLK ──┘
+            47.46 replica units                CMPCLK ──┘
   CLK, RST_N, SPEED, DEC ──> sar_control ──> RESET COMPUTE SEL CMPCLK CODE VALID
 ```
 
@@ -18,21 +18,23 @@ A conversion takes eight cycles of the 4 MHz clock (reset, compute, share, five 
 
 ## Results
 
-| Row | Limit | Figure | Corners | Bench |
-|---|---|---|---|---|
-| Code error, 17 levels, 500 kS/s | 1 LSB | 0 LSB over 46 conversions | all five | conversion_500k |
-| Code error, 17 levels, 50 kS/s | 1 LSB | 0 LSB over 17 conversions | tt, ss_cold, ff_hot | conversion_50k |
-| Code error, 17 levels, 1 MS/s (stretch) | 1 LSB | 0 LSB over 46 conversions | all five | conversion_1m |
-| Memory read-back | 0 rows | 0 of 16 rows wrong | all five | memory |
-| Comparator offset sigma | 5 mV | 2.12 mV over 30 fixed-seed samples | tt | comparator_offset |
-| Droop, share to last decision | 0.5 LSB | 0.0046 LSB | ff_hot | droop |
-| Analog power, 500 kS/s | 1.5 uW | 0.39 uW | tt | conversion_500k |
-| Analog power, 50 kS/s | 0.2 uW | 0.051 uW | tt | conversion_50k |
-| Logic bench and reset test | 0 | 0 failures, 0 unknown outputs | none (Icarus) | logic |
+Each figure names its run and where it comes from: the extracted array (the whole-column benches simulate the extracted netlist of the drawn unit array, with every other block from its schematic), the schematic, or the logic in Icarus. "CI" is the clean-clone run of `.ci/run` of 2026-12-25 (`signoff run` on signoff/column.toml and signoff/cap_array.toml).
 
-Every figure is from the schematic, with estimated wire loads on both lines, made by one `signoff run signoff/column.toml` (SIGNOFF OPEN). No figure comes from an extracted layout, because the array is not drawn yet, and the code-error and droop rows of the specification name the extracted array. The datasheet gives the figures at every corner.
+| Row | Limit | Figure | Corners | From | Run |
+|---|---|---|---|---|---|
+| Code error, 17 levels, 500 kS/s | 1 LSB | 0 LSB over 28 conversions, smallest margin 0.421 LSB (ff_hot); at ss_cold the run stopped with a timestep too small (listed in signoff/pending) | tt, ff_hot, sf_cold, fs_hot | extracted array | CI |
+| Code error, 17 levels, 50 kS/s | 1 LSB | 0 LSB over 17 conversions; smallest margin 0.421 LSB | tt, ss_cold, ff_hot | extracted array | CI |
+| Code error, 17 levels, 1 MS/s (stretch) | 1 LSB | 0 LSB over 28 conversions, smallest margin 0.416 LSB (ff_hot); at sf_cold the run stopped with a timestep too small | tt, ss_cold, ff_hot, fs_hot | extracted array | CI |
+| Memory read-back | 0 rows | 0 of 16 rows wrong at four corners; 4 rows wrong at sf_cold, not met (signoff/pending) | all five | extracted array | CI |
+| Comparator offset sigma | 5 mV | 2.12 mV over 30 fixed-seed samples | tt | schematic | CI |
+| Droop, share to last decision | 0.5 LSB | 0.072 LSB (CL against RL 0.0043 LSB) | ff_hot | extracted array | CI |
+| Analog power, 500 kS/s | 1.5 uW | 0.680 uW (column 0.460, pin buffers 0.220) | tt | extracted array | CI |
+| Analog power, 50 kS/s | 0.2 uW | 0.103 uW (column 0.066, pin buffers 0.037) | tt | extracted array | CI |
+| Drawn array: DRC, LVS, C(RL) against C(CL) | 0, match, 2 % | 0, match, -0.087 % | tt, ss_cold, ff_hot | layout and its extraction | CI |
+| Logic bench and reset test | 0 | 0 failures, 0 unknown outputs | none (Icarus) | logic | CI |
+| Model against transistors, flow routing and slack | | not built | | | signoff/pending |
 
-Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figure and reason.
+The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. The datasheet gives every figure at every corner, the error budget, the corners where the specification's ranges cross and the mismatch runs, each with its run. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. The CI run of 2026-12-25 on this design ended SIGNOFF PASS for the drawn array and SIGNOFF FAIL for the column: memory read-back at sf_cold, and two conversion runs that ngspice stopped, had not been listed as pending when it ran; they are now.
 
 ## Use
 
@@ -43,20 +45,21 @@ On a fresh machine, from the project's root:
 | `make sweep` | the main job: one transistor-level conversion sweep of the whole column at tt, printing code against popcount for every conversion |
 | `make check` | the tests (`make test`), then `signoff run` on each configuration in signoff/, then the pending list |
 
-`.ci/run` installs what the project uses from the distribution and calls `make check`, which took 53 minutes on 8 cores. `make netlists` and `make cases` remake the generated netlists and bench stimuli, which are committed. `make leakage` runs the off-current bench of doc/failures.rst at ff_hot, tt and ss_cold. `python3 tools/plot_datasheet.py build/signoff/column` draws the datasheet's plot from a finished `signoff run` and needs matplotlib.
+`.ci/run` installs what the project uses from the distribution (and KLayout's Python module if python3 lacks it) and calls `make check`, which took @CI_MIN@ minutes on 8 cores in the run of 2026-12-25 (@CPU_MIN@ CPU-minutes added up from the benches; doc/datasheet.rst tables each bench). To run one bench at one corner on one core while working: `signoff sim signoff/column.toml conversion_500k --corner tt -j 1`. `make netlists` and `make cases` remake the generated netlists and bench stimuli, which are committed. `make layout` draws the unit array into build/layout/cap_array.gds and `make doc/plots/cap_array.png` its picture. Outside CI, `make crossings` (about 58 CPU-minutes) runs each block's shortest bench where the specification's ranges cross, and `make mismatch` (about 370 CPU-minutes) the fixed-seed mismatch samples of the level sweep and the memory read; doc/datasheet.rst records both. `make leakage` runs the off-current bench of doc/failures.rst at ff_hot, tt and ss_cold. `python3 tools/plot_datasheet.py build/signoff/column` draws the datasheet's plot from a finished `signoff run` and needs matplotlib.
 
 ## Tools
 
-The project needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (the release that ngspice's ivlng plug-in loads; the 12.0 in /usr/bin is refused), tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row of signoff/column.limits.toml, a copy of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (the release that ngspice's ivlng plug-in loads; the 12.0 in /usr/bin is refused), tclsh 8.6 with tcllib, GNU make, KLayout 0.30 with the kit's PCells for the drawn array (layout/cap_array.py is Python, because KLayout runs Python and Ruby scripts and not Tcl), python3 with the klayout module for layout/rules.py, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row of signoff/column.limits.toml and signoff/cap_array.limits.toml, copies of the locked limits, and the project rows of the two configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Layout of the tree
 
 | Folder | Content |
 |---|---|
 | spice/ | one block a file, hand-written, except cap_array.spice and stackcap_column.spice, which spice/write_netlists.tcl types out |
+| layout/ | cap_array.py, which draws the unit array from the kit's PCells, the plot of it, and rules.py, which measures LU.b and the wide-line spacing on the drawn array |
 | rtl/ | sar_control.sv and the cosimulation wrapper |
 | bench/ | plain ngspice decks, one a bench, and the shared harness |
-| meas/ | the code-error, droop and read-back measurements in Tcl |
+| meas/ | the code-error, margin, droop, read-back and array-capacitance measurements in Tcl |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), Icarus testbenches, and the stimuli under tests/cases/, written by tools/make_cases.tcl |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| signoff/ | the configurations (column.toml for the column, cap_array.toml for the drawn array), the copies of the locked limits and the pending list |
 | doc/ | datasheet, design review and failures |
