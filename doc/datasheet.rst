@@ -45,7 +45,7 @@ Pins
      - from sar_control
    * - DEC
      - out
-     - high when CL is below RL, held by an SR latch between decisions
+     - high when CL is below RL, held by an SR latch between decisions, low while RESET is high
 
 Every block that takes a logic signal has its own input stage, so no bridge or source drives a switch gate directly. In every bench a kit standard cell (sg13g2_buf_2 on COMPUTE, which carries seventeen row drivers, sg13g2_buf_1 on the other logic pins and the X inputs) drives each of those pins from its own supply source, and that charge is counted in the power. The write pins WWL0 to WWL15 and WDATA come from their sources through 1 kOhm, and their charge is not counted (doc/failures.rst).
 
@@ -109,7 +109,7 @@ Blocks
    * - reset_switch
      - 0.3 um minimum-length TG with its own input inverter and buffer, one on CL and one on RL
    * - comparator
-     - double-tail dynamic latch with an SR latch that holds DEC (doc/comparator.rst)
+     - double-tail dynamic latch with an SR latch that holds DEC and that RESET clears (doc/comparator.rst)
    * - write_driver, wordline_driver
      - inverters for the write bitlines and a buffer for each write wordline
    * - cap_array, stackcap_column
