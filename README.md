@@ -34,7 +34,7 @@ Each figure names its run and where it comes from: the extracted array (the whol
 | Logic bench and reset test | 0 | 0 failures, 0 unknown outputs | none (Icarus) | logic | CI |
 | Model against transistors, flow routing and slack | | not built | | | signoff/pending |
 
-The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. The datasheet gives every figure at every corner, the error budget, the corners where the specification's ranges cross and the mismatch runs, each with its run. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. The CI run of 2026-12-25 on this design ended SIGNOFF PASS for the drawn array and SIGNOFF FAIL for the column: memory read-back at sf_cold, and two conversion runs that ngspice stopped, had not been listed as pending when it ran; they are now.
+The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. The datasheet gives every figure at every corner, the error budget, the corners where the specification's ranges cross and the mismatch runs, each with its run. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. The first CI run of 2026-12-25 on this design ended SIGNOFF PASS for the drawn array and SIGNOFF FAIL for the column, because memory read-back at sf_cold and two conversion runs that ngspice stopped were not yet listed as pending; a second clean-clone run with them in signoff/pending gave the same figures and ended SIGNOFF PASS for the array and SIGNOFF OPEN for the column, exit 0.
 
 ## Use
 
