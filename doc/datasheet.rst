@@ -530,7 +530,7 @@ The table gives the time of each run in the CI run of 2026-12-25, read from the 
      - tt
      - 0.0
 
-``make check`` ran for 31 minutes on 8 cores and ended with SIGNOFF PASS for the drawn array and SIGNOFF FAIL for the column (memory read-back at sf_cold and two stopped runs, not yet in signoff/pending). A second clean-clone run of the same design with those items pending gave the same figures and ended SIGNOFF OPEN for the column, exit 0. The total is 194 CPU-minutes against the 180 of the budget; on two cores the runs would take at least 97 minutes if they packed evenly, within CI's 120.
+``make check`` ran for 31 minutes on 8 cores and ended with SIGNOFF PASS for the drawn array and SIGNOFF FAIL for the column (memory read-back at sf_cold and two stopped runs, not yet in signoff/pending). A second clean-clone run of the same design with those items pending gave the same figures and ended SIGNOFF OPEN for the column, exit 0, in 24 minutes and 154 CPU-minutes: the same runs took about a quarter less time than in the first. The total is 194 CPU-minutes against the 180 of the budget; on two cores the runs would take at least 97 minutes if they packed evenly, within CI's 120.
 
 The conversion benches contain:
 
