@@ -234,7 +234,7 @@ The smallest margin is the residue on the lines, V(RL) - V(CL) just before the c
      - 1.182 uW (0.822, 0.360)
      - not run
 
-Power is VDD times the mean current from VDD and from the supplies of the kit buffers that drive the logic pins and the X inputs, plus VREF times the mean current that VREF sources, over whole conversions. The column's share is VDD and VREF; the pins' share is the buffers. At 500 kS/s and 1 MS/s it is taken over the 16 conversions of the fifteen-weights group, and at 50 kS/s over all 17 conversions with their idle cycles, which include one row write each. The limits are 1.5 uW at 500 kS/s and 0.2 uW at 50 kS/s, at tt. At ff_hot the leakage of the 24 buffers is most of the 50 kS/s figure.
+Power is VDD times the mean current from VDD and from the supplies of the kit buffers that drive the logic pins and the X inputs, plus VREF times the mean current that VREF sources, over whole conversions. The column's share is VDD and VREF; the pins' share is the buffers. At 500 kS/s and 1 MS/s it is taken over the 16 conversions of the fifteen-weights group, and at 50 kS/s over all 17 conversions with their idle cycles, which include one row write each. The limits are 1.5 uW at 500 kS/s and 0.2 uW at 50 kS/s, at tt. At ff_hot the 24 buffers, mostly by their leakage, give about half of the 50 kS/s figure (0.254 of 0.493 uW).
 
 .. figure:: plots/code_against_popcount.png
 
