@@ -68,10 +68,10 @@ xm_qb_p2 q_b q VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 xm_qb_n1 q_b clear_b qb_mid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_qb_n2 qb_mid q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* output driver, minimum size for the logic's input
 * clear on RST (the column's RESET), so DEC is low from power-up and in every reset cycle, before the
 * first evaluation sets it; at full supply the latch alone has a metastable dc solution, and the
-* operating point landed there at ss_cold with 1 to 41 ua through both nand gates
+* whole column's operating point landed there at ss_cold (1 ua more from vdd) and, in the droop
+* bench, at ff_hot (41 ua more)
 * RST's own input inverter, minimum size: the pin drives one small gate
 xm_rst_p rst_b RST VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_rst_n rst_b RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -79,6 +79,7 @@ xm_rst_n rst_b RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0
 * outdrives them at every corner; off whenever RST is low, so decisions never see it
 xm_hold_clear q_b rst_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* output driver, minimum size for the logic's input
 xm_out_p DEC q_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_out_n DEC q_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends comparator
