@@ -75,8 +75,8 @@ xm_qb_n2 qb_mid q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 * RST's own input inverter, minimum size: the pin drives one small gate
 xm_rst_p rst_b RST VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_rst_n rst_b RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* pulls q_b high against the nand's two series 0.3 um nmos when the latch held DEC high: 1 um of pmos
-* outdrives them at every corner; off whenever RST is low, so decisions never see it
+* pulls q_b high against the nand's two series 0.3 um nmos when the latch held DEC high: 1 um of pmos,
+* sized to outdrive them (not checked at each corner by a bench of its own); off whenever RST is low
 xm_hold_clear q_b rst_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output driver, minimum size for the logic's input
