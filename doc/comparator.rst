@@ -112,7 +112,7 @@ output reset (NMOS)          0.15 / 0.13   empties the latch outputs while CLK i
 output buffers               0.5 / 0.13 P  threshold above the common rise of the latch
                              0.15 / 0.13 N outputs
 SR latch                     0.3 / 0.13    symmetric, since a skew does not define the start
-latch clear (PMOS)           1 / 0.13      outdrives the NAND's two series 0.3 um NMOS
+latch clear (PMOS)           1 / 0.13      sized to outdrive the NAND's two series NMOS
 RST input inverter           minimum       one small gate on the column's RESET
 DEC driver, clock input      minimum       logic loads only
 ===========================  ============  ===================================================
