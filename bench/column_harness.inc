@@ -9,7 +9,8 @@ cvdd vdd 0 100p
 vref vref_source 0 {vref}
 rvref vref_source vref 10
 
-* kit buffers on their own supplies drive the logic pins and the x inputs, so their charge is counted
+* kit buffers on their own supplies drive the logic pins, the write pins and the x inputs, so their
+* charge is counted
 vbuffers buffers 0 {vdd}
 vinputs inputs 0 {vdd}
 
@@ -55,9 +56,24 @@ xbuffer_x13 x13 x13_drive inputs 0 sg13g2_buf_1
 xbuffer_x14 x14 x14_drive inputs 0 sg13g2_buf_1
 xbuffer_x15 x15 x15_drive inputs 0 sg13g2_buf_1
 
-* the write pins come from their sources through rsource, unbuffered: with kit buffers on them,
-* conversion_50k at tt read n = 11 from its sixth conversion on (doc/failures.rst), so their charge,
-* a few femtocoulombs a write, is not counted in power_uw
+* write pins, one wordline driver or write driver input each, on the logic pins' supply
+xbuffer_wdata wdata wdata_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl0 wwl0 wwl0_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl1 wwl1 wwl1_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl2 wwl2 wwl2_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl3 wwl3 wwl3_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl4 wwl4 wwl4_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl5 wwl5 wwl5_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl6 wwl6 wwl6_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl7 wwl7 wwl7_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl8 wwl8 wwl8_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl9 wwl9 wwl9_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl10 wwl10 wwl10_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl11 wwl11 wwl11_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl12 wwl12 wwl12_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl13 wwl13 wwl13_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl14 wwl14 wwl14_drive buffers 0 sg13g2_buf_1
+xbuffer_wwl15 wwl15 wwl15_drive buffers 0 sg13g2_buf_1
 
 * dec drives the logic's input register, and the code outputs each drive one downstream
 cdec dec 0 2f

@@ -47,7 +47,7 @@ Pins
      - out
      - high when CL is below RL, held by an SR latch between decisions, low while RESET is high
 
-Every block that takes a logic signal has its own input stage, so no bridge or source drives a switch gate directly. In every bench a kit standard cell (sg13g2_buf_2 on COMPUTE, which carries seventeen row drivers, sg13g2_buf_1 on the other logic pins and the X inputs) drives each of those pins from its own supply source, and that charge is counted in the power. The write pins WWL0 to WWL15 and WDATA come from their sources through 1 kOhm, and their charge is not counted (doc/failures.rst).
+Every block that takes a logic signal has its own input stage, so no bridge or source drives a switch gate directly. In every bench a kit standard cell (sg13g2_buf_2 on COMPUTE, which carries seventeen row drivers, sg13g2_buf_1 on the other logic pins, the write pins WWL0 to WWL15 and WDATA, and the X inputs) drives each of those pins from its own supply source, and that charge is counted in the power.
 
 Conversion
 ----------
@@ -386,7 +386,7 @@ Read-back holds while the comparator's offset stays within the residue that a on
 CI time
 ~~~~~~~
 
-Each whole-column bench gives ``.tran`` its maximum step (10 ns; 40 ns at 50 kS/s, where 72 of every 80 cycles are idle), runs the conversion benches at ``reltol=1e-3``, and simulates every level once from fixed-seed patterns plus the all-ones and history cases, 28 conversions at 500 kS/s and 1 MS/s. The comparator's offset is one bisection of 11 decisions after a polarity step. In four conversions at tt, before the array was drawn, the maximum step of 10 ns took 165 s against 190 s without it, with the same codes and a power of 0.50697 uW against 0.50653 uW; ``reltol=1e-3`` then took 90 s against 165 s at 1e-4, with a smallest margin of 0.39765 LSB against 0.39750 LSB and a power of 0.50549 uW against 0.50697 uW.
+Each whole-column bench gives ``.tran`` its maximum step (10 ns; 40 ns at 50 kS/s, where 72 of every 80 cycles are idle), runs the conversion and memory benches at ``reltol=1e-3`` with the trapezoidal rule (gear at that tolerance flipped bitcells or stopped, doc/failures.rst), and simulates every level once from fixed-seed patterns plus the all-ones and history cases, 28 conversions at 500 kS/s and 1 MS/s. The comparator's offset is one bisection of 11 decisions after a polarity step. In four conversions at tt, before the array was drawn, the maximum step of 10 ns took 165 s against 190 s without it, with the same codes and a power of 0.50697 uW against 0.50653 uW; ``reltol=1e-3`` then took 90 s against 165 s at 1e-4, with a smallest margin of 0.39765 LSB against 0.39750 LSB and a power of 0.50549 uW against 0.50697 uW.
 
 The table gives the time of each run in the CI run of 2026-12-25, read from the run folders by tools/bench_times.tcl, which ``make signoff`` prints last. Each bench's ``minutes`` in signoff/column.toml is at least twice its longest time here.
 

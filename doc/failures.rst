@@ -225,7 +225,9 @@ With kit buffers (sg13g2_buf_1 on the logic pins' supply) between the stimulus a
 
 Cause: not found. The line read five more rows than the bitcells held.
 
-Fix: none in the column. The write pins are back on their sources through 1 kOhm, unbuffered, as in every earlier run, and the same deck so changed read its first seven levels right. Their charge, a few femtocoulombs a write into the wordline and write drivers' input gates, is not counted in power_uw, which signoff/pending says.
+First fix, since replaced: the write pins went back on their sources through 1 kOhm, unbuffered, and the same deck so changed read its first seven levels right, but their charge was then not counted in power_uw.
+
+Fix: the write pins are behind kit buffers again, and the whole-column benches integrate with the trapezoidal rule (last entry). With both, the whole 50 kS/s deck at tt (``signoff sim``, 2026-12-25) read all 17 levels right with a smallest margin of 0.459 LSB and a power of 0.1066 uW, write pins included. The rerun with probes looked at the bitcells only around the sixth write, so whether they flipped later in that run, as in the last entry, was not seen.
 
 Timestep collapse of conversion_500k at ss_cold in the last CI run
 ------------------------------------------------------------------
@@ -234,13 +236,22 @@ In the CI run of 2026-12-25 on the present design, conversion_500k at ss_cold st
 
 Cause: not found beyond what the mismatch runs showed: at ``reltol=1e-3`` the conversion benches stop in a few runs in twenty, at times that move with any change of the deck, and at ``reltol=1e-4`` the one such deck that was rerun ran through.
 
-Fix: none yet. ``reltol=1e-4`` in the conversion benches would roughly double their time, to about 300 CPU-minutes for CI; the rows that this run left unmeasured stand in signoff/pending.
+Fix: the trapezoidal rule in the whole-column benches (last entry). ``reltol=1e-4`` would have roughly doubled their time.
 
 Four rows read wrong at sf_cold
 -------------------------------
 
 In the CI run of 2026-12-25 on the present design (write pins on their sources, benches from the operating point, latch cleared by RESET), the memory bench at sf_cold read rows 12 to 15 wrong: three stored ones as 0 and a stored zero as 1, with a smallest margin of -0.53 LSB, so the lines themselves carried the wrong charge. The other four corners read all 16 rows right, and so did every corner in the CI run before it, whose only difference was kit buffers on the write pins.
 
-Cause: not found.
+Cause: the simulator, not the column (next entry): in one accepted time step every bitcell flipped.
 
-Fix: none yet; memory_readback stands in signoff/pending with this figure.
+Fix: the trapezoidal rule in the whole-column benches (next entry).
+
+Bitcells flipped in one time step under the gear rule
+-----------------------------------------------------
+
+The memory deck of the entry above, run again at sf_cold with q and the wordline of rows 10 to 15 probed (copy of the CI run folder, 2026-12-25), showed those writes landing: each q stood at its written value 2 us into the run. At 26.01 us, 10 ns after a CMPCLK rise and while the comparator's latch regenerated, all six probed bitcells changed state in one accepted time step, q from 1.08 V to 0.10 V in the rows that held a one and to 0.93 V in the row that held a zero, with no wordline above 1 mV; the conversions that read rows 12 to 15 came after it. No circuit does that: the cells share only VDD, VSS and the write bitlines, and a sagging supply would not swap q and qb. The stop of conversion_500k at ss_cold (entry before) came at the same moment of a decision, 15 ns after a CMPCLK rise, as the latch's outputs parted.
+
+Cause: ngspice's gear integration at ``reltol=1e-3`` accepts a Newton solution in another of the bitcells' stable states, or cannot find a step at all, while the comparator's latch regenerates. Which of the solver's steps goes wrong was not traced. Any change of the deck moves it: the same memory deck ran through without a flip at ``reltol=1e-4``, at 3e-4, with ``abstol=1e-11 vntol=1e-5`` and with ``method=trap``, and the conversion deck ran past 20.0 us at 1e-4, at 3e-4 and with trap, but not with the looser abstol.
+
+Fix: the conversion and memory benches integrate with ``method=trap`` at ``reltol=1e-3``. Copies of the CI run folders (2026-12-25) so changed ran through every deck that had failed: conversion_500k at ss_cold (all 28 codes exact, margin 0.466 LSB), conversion_1m at sf_cold (exact, 0.467 LSB) and memory at sf_cold (no flip); with the write pins buffered again, ``signoff sim`` of the whole memory bench at sf_cold read all 16 rows right with a smallest margin of 0.463 LSB. At tt conversion_500k gave the same codes as gear, a smallest margin of 0.4586 LSB against 0.4572 LSB and a power of 0.6915 uW against 0.6800 uW (1.7 % more; which rule is nearer the true charge was not settled), in 7.0 minutes against 8.2 in the CI run. The comparator benches keep gear at ``reltol=1e-4``; the droop bench keeps gear too.

@@ -129,8 +129,7 @@ proc schedule_inputs {time word} {
     }
 }
 
-# the x inputs of the converting benches reach the column through the harness's buffers; the write
-# pins come from their sources through rsource (doc/failures.rst: buffered write pins)
+# the x inputs and the write pins of the converting benches reach the column through the harness's buffers
 proc write_stimulus {name notes {signals {rst_n speed wdata}} {buffered 1}} {
     global cases rows wave
     set folder [file join $cases $name]
@@ -147,7 +146,7 @@ proc write_stimulus {name notes {signals {rst_n speed wdata}} {buffered 1}} {
         foreach {time value} $points { puts $out "+ $time $value" }
         puts $out "+ )"
         set node $signal
-        if {$buffered && [string match {x[0-9]*} $signal]} { set node ${signal}_drive }
+        if {$buffered && [regexp {^(x[0-9]+|wwl[0-9]+|wdata)$} $signal]} { set node ${signal}_drive }
         puts $out "r$signal ${signal}_source $node {rsource}"
     }
     close $out

@@ -28,8 +28,8 @@ Each figure names its run and where it comes from: the extracted array (the whol
 | Memory read-back | 0 rows | 0 of 16 rows wrong at four corners; 4 rows wrong at sf_cold, not met (signoff/pending) | all five | extracted array | CI |
 | Comparator offset sigma | 5 mV | 2.12 mV over 30 fixed-seed samples | tt | schematic | CI |
 | Droop, share to last decision | 0.5 LSB | 0.072 LSB (CL against RL 0.0043 LSB) | ff_hot | extracted array | CI |
-| Analog power, 500 kS/s | 1.5 uW | 0.680 uW (column 0.460, pin buffers 0.220); the write pins are not counted (signoff/pending) | tt | extracted array | CI |
-| Analog power, 50 kS/s | 0.2 uW | 0.103 uW (column 0.066, pin buffers 0.037); the write pins are not counted | tt | extracted array | CI |
+| Analog power, 500 kS/s | 1.5 uW | 0.680 uW (column 0.460, pin buffers 0.220); the write pins, buffered since, were not counted in that run | tt | extracted array | CI |
+| Analog power, 50 kS/s | 0.2 uW | 0.103 uW (column 0.066, pin buffers 0.037); the write pins were not counted in that run | tt | extracted array | CI |
 | Drawn array: DRC, LVS, C(RL) against C(CL) | 0, match, 2 % | 0, match, -0.087 % | tt, ss_cold, ff_hot | layout and its extraction | CI |
 | Logic bench and reset test | 0 | 0 failures, 0 unknown outputs | none (Icarus) | logic | CI |
 | Model against transistors, flow routing and slack | | not built | | | signoff/pending |
