@@ -79,8 +79,10 @@ crossings: logic layout
 
 # outside CI: fixed-seed mismatch samples of the level sweep, and the memory read with every offset sample
 mismatch: logic layout
-	signoff sim signoff/column.toml conversion_500k --corner tt,ss_cold --samples 10 --out build/mismatch/sweep
-	signoff sim signoff/column.toml memory --corner tt --samples 30 --out build/mismatch/memory
+	status=0; \
+	signoff sim signoff/column.toml conversion_500k --corner tt,ss_cold --samples 10 --out build/mismatch/sweep || status=1; \
+	signoff sim signoff/column.toml memory --corner tt --samples 30 --out build/mismatch/memory || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

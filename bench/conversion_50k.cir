@@ -5,7 +5,9 @@ whole column at 50 kS/s, one conversion a level, against the ideal popcount
 * trapezoidal: with gear at this reltol one step flipped all sixteen bitcells at once with no write
 * (memory, sf_cold) and others stopped with a timestep too small (doc/failures.rst); trap ran
 * those decks through in the same time, margins within 0.002 lsb and power within 2 %
-.options method=trap reltol=1e-3
+* klu: sparse 1.3 stopped two of twenty mismatch runs under trap, at a write pin's edge; klu ran
+* one of them through with residues within 0.006 mv (doc/failures.rst)
+.options method=trap reltol=1e-3 klu
 * 40 ns through the long idle stretches cut a fifth of the time and moved the margin by 0.0003 lsb
 .param max_step=40n
 .include tests/cases/conversion_50k/timing.inc

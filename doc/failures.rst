@@ -255,3 +255,12 @@ The memory deck of the entry above, run again at sf_cold with q and the wordline
 Cause: ngspice's gear integration at ``reltol=1e-3`` accepts a Newton solution in another of the bitcells' stable states, or cannot find a step at all, while the comparator's latch regenerates. Which of the solver's steps goes wrong was not traced. Any change of the deck moves it: the same memory deck ran through without a flip at ``reltol=1e-4``, at 3e-4, with ``abstol=1e-11 vntol=1e-5`` and with ``method=trap``, and the conversion deck ran past 20.0 us at 1e-4, at 3e-4 and with trap, but not with the looser abstol.
 
 Fix: the conversion and memory benches integrate with ``method=trap`` at ``reltol=1e-3``. Copies of the CI run folders (2026-12-25) so changed ran through every deck that had failed: conversion_500k at ss_cold (all 28 codes exact, margin 0.466 LSB), conversion_1m at sf_cold (exact, 0.467 LSB) and memory at sf_cold (no flip); with the write pins buffered again, ``signoff sim`` of the whole memory bench at sf_cold read all 16 rows right with a smallest margin of 0.463 LSB. At tt conversion_500k gave the same codes as gear, a smallest margin of 0.4586 LSB against 0.4572 LSB and a power of 0.6915 uW against 0.6800 uW (1.7 % more; which rule is nearer the true charge was not settled), in 7.0 minutes against 8.2 in the CI run. The comparator benches keep gear at ``reltol=1e-4``; the droop bench keeps gear too.
+
+Stops at a write pin's edge under the trapezoidal rule
+------------------------------------------------------
+
+In ``make mismatch`` (run of 2026-12-25, trapezoidal rule, write pins buffered) two of the twenty 500 kS/s runs stopped with "Timestep too small" ("cause unrecorded"): tt sample 3 at 38.6079 us, 0.4 ns into the 1 ns edge of WWL9's source, and ss_cold sample 1 at 63.8878 us, 0.3 ns into an edge of WDATA's, so in both the input of a write pin's kit buffer was near its threshold. Copies of the run folders, cut short past those times, stopped at the same times again. The same tt deck ran through with the Sparse 1.3 solver swapped for KLU, with ``gmin=1e-10``, at ``reltol=1e-4`` (7.5 minutes against 4.5) and with WWL9's buffer bypassed; under gear it stopped earlier, at 22.0 us, 11 ns after a CMPCLK rise.
+
+Cause: not found. Every stop so far came while a regenerative stage switched (the comparator's latch, a kit buffer's first inverter), and any change of the deck moves it, so one rerun that passes shows little. A retry inside the deck is not possible: after ``reset`` and a second ``run`` the cosimulated logic stayed dead.
+
+Fix: the conversion and memory benches use KLU, which ran the tt deck through with residues at every CMPCLK rise within 0.006 mV of Sparse 1.3's, in 4.2 minutes against 4.5. Whether KLU stops less often than Sparse 1.3 is not shown by one deck.
