@@ -146,7 +146,7 @@ The landed column was read as a design review (netlists, benches, measurements, 
    * - L5
      - Power was under-counted, because ideal bridges drove the logic pins and the X inputs.
      - serious against the row
-     - Kit buffers (sg13g2_buf_2 on COMPUTE, sg13g2_buf_1 elsewhere) on their own supplies drive RESET, COMPUTE, SEL4 to SEL0, CMPCLK, WWL0 to WWL15, WDATA and the sixteen X inputs, and power_uw adds both supplies' charge at VDD. The write pins were unbuffered for two CI runs while a wrong count at 50 kS/s was taken for theirs; it was the simulator's (doc/failures.rst, bitcells flipped under the gear rule).
+     - Kit buffers (sg13g2_buf_2 on COMPUTE, sg13g2_buf_1 elsewhere) on their own supplies drive RESET, COMPUTE, SEL4 to SEL0, CMPCLK, WWL0 to WWL15, WDATA and the sixteen X inputs, and power_uw adds both supplies' charge at VDD. The write pins were unbuffered for two CI runs while a wrong count at 50 kS/s was taken for theirs; it was the simulator's (doc/failures.rst, bitcells flipped in one time step).
      - power_500k and power_50k, which print the column's and the pins' shares.
    * - L6
      - polarity_ok gated nothing, comparator_timing was not in the configuration, and the planned check on the line could find no trip point at D = 0 or 31.

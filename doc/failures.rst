@@ -227,7 +227,7 @@ Cause: not found. The line read five more rows than the bitcells held.
 
 First fix, since replaced: the write pins went back on their sources through 1 kOhm, unbuffered, and the same deck so changed read its first seven levels right, but their charge was then not counted in power_uw.
 
-Fix: the write pins are behind kit buffers again, and the whole-column benches integrate with the trapezoidal rule (last entry). With both, the whole 50 kS/s deck at tt (``signoff sim``, 2026-12-25) read all 17 levels right with a smallest margin of 0.459 LSB and a power of 0.1066 uW, write pins included. The rerun with probes looked at the bitcells only around the sixth write, so whether they flipped later in that run, as in the last entry, was not seen.
+Fix: the write pins are behind kit buffers again, and the whole-column benches, after a detour through the trapezoidal rule, solve with KLU (last entries). With the buffers and the trapezoidal rule, the whole 50 kS/s deck at tt (``signoff sim``, 2026-12-25) read all 17 levels right with a smallest margin of 0.459 LSB and a power of 0.1066 uW, write pins included. The rerun with probes looked at the bitcells only around the sixth write, so whether they flipped later in that run, as in the last entry, was not seen.
 
 Timestep collapse of conversion_500k at ss_cold in the last CI run
 ------------------------------------------------------------------
@@ -236,7 +236,7 @@ In the CI run of 2026-12-25 on the present design, conversion_500k at ss_cold st
 
 Cause: not found beyond what the mismatch runs showed: at ``reltol=1e-3`` the conversion benches stop in a few runs in twenty, at times that move with any change of the deck, and at ``reltol=1e-4`` the one such deck that was rerun ran through.
 
-Fix: the trapezoidal rule in the whole-column benches (last entry). ``reltol=1e-4`` would have roughly doubled their time.
+Fix: KLU in the whole-column benches (last entry). ``reltol=1e-4`` would have roughly doubled their time.
 
 Four rows read wrong at sf_cold
 -------------------------------
@@ -245,7 +245,7 @@ In the CI run of 2026-12-25 on the present design (write pins on their sources, 
 
 Cause: the simulator, not the column (next entry): in one accepted time step every bitcell flipped.
 
-Fix: the trapezoidal rule in the whole-column benches (next entry).
+Fix: KLU in the whole-column benches (last entry).
 
 Bitcells flipped in one time step under the gear rule
 -----------------------------------------------------
@@ -254,7 +254,7 @@ The memory deck of the entry above, run again at sf_cold with q and the wordline
 
 Cause: ngspice's gear integration at ``reltol=1e-3`` accepts a Newton solution in another of the bitcells' stable states, or cannot find a step at all, while the comparator's latch regenerates. Which of the solver's steps goes wrong was not traced. Any change of the deck moves it: the same memory deck ran through without a flip at ``reltol=1e-4``, at 3e-4, with ``abstol=1e-11 vntol=1e-5`` and with ``method=trap``, and the conversion deck ran past 20.0 us at 1e-4, at 3e-4 and with trap, but not with the looser abstol.
 
-Fix: the conversion and memory benches integrate with ``method=trap`` at ``reltol=1e-3``. Copies of the CI run folders (2026-12-25) so changed ran through every deck that had failed: conversion_500k at ss_cold (all 28 codes exact, margin 0.466 LSB), conversion_1m at sf_cold (exact, 0.467 LSB) and memory at sf_cold (no flip); with the write pins buffered again, ``signoff sim`` of the whole memory bench at sf_cold read all 16 rows right with a smallest margin of 0.463 LSB. At tt conversion_500k gave the same codes as gear, a smallest margin of 0.4586 LSB against 0.4572 LSB and a power of 0.6915 uW against 0.6800 uW (1.7 % more; which rule is nearer the true charge was not settled), in 7.0 minutes against 8.2 in the CI run. The comparator benches keep gear at ``reltol=1e-4``; the droop bench keeps gear too.
+First fix, rejected (two entries below): the conversion and memory benches integrated with ``method=trap`` at ``reltol=1e-3``. Copies of the CI run folders (2026-12-25) so changed ran through every deck that had failed: conversion_500k at ss_cold (all 28 codes exact, margin 0.466 LSB), conversion_1m at sf_cold (exact, 0.467 LSB) and memory at sf_cold (no flip); with the write pins buffered again, ``signoff sim`` of the whole memory bench at sf_cold read all 16 rows right with a smallest margin of 0.463 LSB. At tt conversion_500k gave the same codes as gear, a smallest margin of 0.4586 LSB against 0.4572 LSB and a power of 0.6915 uW against 0.6800 uW (1.7 % more; which rule is nearer the true charge was not settled), in 7.0 minutes against 8.2 in the CI run. The comparator benches kept gear at ``reltol=1e-4``, and the droop bench kept gear too.
 
 Stops at a write pin's edge under the trapezoidal rule
 ------------------------------------------------------
@@ -263,4 +263,13 @@ In ``make mismatch`` (run of 2026-12-25, trapezoidal rule, write pins buffered) 
 
 Cause: not found. Every stop so far came while a regenerative stage switched (the comparator's latch, a kit buffer's first inverter), and any change of the deck moves it, so one rerun that passes shows little. A retry inside the deck is not possible: after ``reset`` and a second ``run`` the cosimulated logic stayed dead.
 
-Fix: the conversion and memory benches use KLU, which ran the tt deck through with residues at every CMPCLK rise within 0.006 mV of Sparse 1.3's, in 4.2 minutes against 4.5. Whether KLU stops less often than Sparse 1.3 is not shown by one deck.
+Fix: KLU, which ran the tt deck through with residues at every CMPCLK rise within 0.006 mV of Sparse 1.3's, in 4.2 minutes against 4.5 (next entry).
+
+Ringing under the trapezoidal rule
+----------------------------------
+
+The next CI run (2026-12-25, trapezoidal rule with KLU, write pins buffered) stopped no run, but conversion_500k at sf_cold read seven of 28 conversions one count high from 14 us on, with a smallest margin of -0.48 LSB, and conversion_1m at fs_hot read level 15 as 16 although the residue at that decision was +0.52 LSB. A copy of the sf_cold run folder with every bitcell's q probed showed q of row 13 (a stored zero) alternating in sign from one time step to the next after an edge of the X inputs at 12.375 us, the trapezoidal rule's ringing, until it jumped to 1.03 V at 12.38 us and stayed there. The fs_hot deck, cut after level 15, read level 15 wrong again under trap, read every level right under gear at ``reltol=1e-3`` and at 1e-4, and with ``xmu=0.3`` (trap with damping) read eleven of 16 conversions wrong with every residue above 0.46 LSB, so the method changed the comparator's decisions themselves.
+
+Cause: the trapezoidal rule does not damp the fast modes of the bitcells and of the comparator's latch, so an edge leaves them ringing from step to step, which can flip a cell or tip the latch.
+
+Fix: back to gear at ``reltol=1e-3``, now with KLU. With gear and KLU the decks that had failed ran through right: the memory deck at sf_cold of the CI run before (none of the six probed bitcells flipped), conversion_500k at ss_cold past 20.0 us, tt mismatch sample 3 past 22.0 us, conversion_500k at sf_cold of this run (no bitcell flipped up to 15 us) and conversion_1m at fs_hot (every level right, 4.0 minutes against 3.0 under trap and 7.2 at ``reltol=1e-4``). Each of those failures moved with any change of the deck, so these reruns show that gear with KLU passes them, not that it never stops.
