@@ -162,9 +162,9 @@ The fault dac_top_plate, a DAC unit whose top plate misses the line, fails the a
 Results
 -------
 
-Every figure below names its run and says where it comes from. Unless a table says otherwise, the figures come from the CI run of 2026-12-25 (``.ci/run`` on a clean clone, which runs ``signoff run`` on signoff/column.toml and signoff/cap_array.toml), in which the whole-column benches simulate the extracted netlist of the drawn unit array (``signoff extract`` of build/layout/cap_array.gds, capacitance only) with every other block, and the kit buffers on the pins, from their schematics. comparator_offset and comparator_timing simulate the comparator's schematic on estimated line loads. One bench at one corner can be rerun with ``signoff sim signoff/column.toml BENCH --corner CORNER -j 1``. Rows that are not met, and parts not built yet, stand in signoff/pending.
+Every figure below names its run and says where it comes from. Unless a table says otherwise, the figures come from the CI run of 2026-12-25 at commit a058f80 (``.ci/run`` on a clean clone, which runs ``signoff run`` on signoff/column.toml and signoff/cap_array.toml), in which the whole-column benches simulate the extracted netlist of the drawn unit array (``signoff extract`` of build/layout/cap_array.gds, capacitance only) with every other block, and the kit buffers on the pins, from their schematics. comparator_offset and comparator_timing simulate the comparator's schematic on estimated line loads. One bench at one corner can be rerun with ``signoff sim signoff/column.toml BENCH --corner CORNER -j 1``. Rows that are not met, and parts not built yet, stand in signoff/pending.
 
-.. list-table:: Conversion on the extracted array, CI run of 2026-12-25
+.. list-table:: Conversion on the extracted array, CI run of 2026-12-25 at commit a058f80
    :header-rows: 1
 
    * - Corner
@@ -180,7 +180,7 @@ Every figure below names its run and says where it comes from. Unless a table sa
      - 0 (0.464 LSB)
      - 12.96 mV
    * - ss_cold, 1.08 V, 0 C
-     - stopped: timestep too small
+     - 0 LSB, 0.465 LSB (8)
      - 0 LSB, 0.465 LSB (8)
      - 0 LSB, 0.474 LSB (16)
      - 0 (0.461 LSB)
@@ -193,9 +193,9 @@ Every figure below names its run and says where it comes from. Unless a table sa
      - 12.73 mV
    * - sf_cold, 1.08 V, 0 C
      - 0 LSB, 0.468 LSB (8)
-     - stopped: timestep too small
+     - 0 LSB, 0.468 LSB (8)
      - not run (no row at this corner)
-     - 4 (-0.530 LSB)
+     - 0 (0.464 LSB)
      - 12.96 mV
    * - fs_hot, 1.08 V, 70 C
      - 0 LSB, 0.454 LSB (0)
@@ -206,7 +206,7 @@ Every figure below names its run and says where it comes from. Unless a table sa
 
 The smallest margin is the residue on the lines, V(RL) - V(CL) just before the clock, at the decision closest to its threshold, in LSB; half an LSB is the most that the charge balance leaves. It holds the line's own errors (RRST and switch residue, droop, the offset unit's placement, coupling) and not the comparator's offset, which is budgeted below. The level is the popcount of the conversion that holds that decision.
 
-.. list-table:: Power on the extracted array, CI run of 2026-12-25
+.. list-table:: Power on the extracted array, CI run of 2026-12-25 at commit a058f80
    :header-rows: 1
 
    * - Corner
@@ -214,31 +214,31 @@ The smallest margin is the residue on the lines, V(RL) - V(CL) just before the c
      - 1 MS/s: total (column, pins)
      - 50 kS/s: total (column, pins)
    * - tt, 1.20 V, 27 C
-     - 0.680 uW (0.460, 0.220)
-     - 1.342 uW (0.914, 0.428)
-     - 0.103 uW (0.066, 0.037)
+     - 0.681 uW (0.459, 0.222)
+     - 1.344 uW (0.914, 0.430)
+     - 0.106 uW (0.066, 0.040)
    * - ss_cold, 1.08 V, 0 C
-     - stopped: timestep too small
-     - 1.029 uW (0.720, 0.309)
-     - 0.065 uW (0.048, 0.017)
+     - 0.517 uW (0.361, 0.155)
+     - 1.031 uW (0.722, 0.309)
+     - 0.066 uW (0.048, 0.018)
    * - ff_hot, 1.32 V, 70 C
-     - 1.296 uW (0.805, 0.492)
-     - 2.258 uW (1.461, 0.797)
-     - 0.493 uW (0.239, 0.254)
+     - 1.376 uW (0.805, 0.572)
+     - 2.338 uW (1.461, 0.877)
+     - 0.577 uW (0.238, 0.338)
    * - sf_cold, 1.08 V, 0 C
-     - 0.531 uW (0.368, 0.163)
-     - stopped: timestep too small
+     - 0.532 uW (0.368, 0.164)
+     - 1.051 uW (0.728, 0.323)
      - not run
    * - fs_hot, 1.08 V, 70 C
-     - 0.614 uW (0.424, 0.191)
-     - 1.182 uW (0.822, 0.360)
+     - 0.621 uW (0.424, 0.197)
+     - 1.188 uW (0.822, 0.366)
      - not run
 
-Power is VDD times the mean current from VDD and from the supplies of the kit buffers that drive the logic pins and the X inputs, plus VREF times the mean current that VREF sources, over whole conversions. The column's share is VDD and VREF; the pins' share is the buffers. At 500 kS/s and 1 MS/s it is taken over the 16 conversions of the fifteen-weights group, and at 50 kS/s over all 17 conversions with their idle cycles, which include one row write each. The limits are 1.5 uW at 500 kS/s and 0.2 uW at 50 kS/s, at tt. At ff_hot the 24 buffers, mostly by their leakage, give about half of the 50 kS/s figure (0.254 of 0.493 uW).
+Power is VDD times the mean current from VDD and from the supplies of the kit buffers that drive the logic pins, the write pins and the X inputs, plus VREF times the mean current that VREF sources, over whole conversions. The column's share is VDD and VREF; the pins' share is the buffers. At 500 kS/s and 1 MS/s it is taken over the 16 conversions of the fifteen-weights group, and at 50 kS/s over all 17 conversions with their idle cycles, which include one row write each. The limits are 1.5 uW at 500 kS/s and 0.2 uW at 50 kS/s, at tt. At ff_hot the 41 buffers, mostly by their leakage, give 0.338 of the 0.577 uW at 50 kS/s.
 
 .. figure:: plots/code_against_popcount.png
 
-   Code against popcount at 500 kS/s, every corner, from the schematic with estimated wire loads, before the array was drawn (bench conversion_500k in an earlier CI run, drawn by tools/plot_datasheet.py; points of the corners are spread sideways to be seen). The plot was not redrawn from the CI run of 2026-12-25: its conversion_500k run at ss_cold stopped, and the script fails on a corner without a result.
+   Code against popcount at 500 kS/s, every corner, extracted array (bench conversion_500k in the CI run of 2026-12-25 at commit a058f80, drawn by tools/plot_datasheet.py; points of the corners are spread sideways to be seen).
 
 Error budget
 ~~~~~~~~~~~~
@@ -269,7 +269,7 @@ Each term is referred to the lines in LSB at tt (LSB = 12.96 mV, measured by con
      - 0.013
      - sqrt(2kT/C) with the extracted 286 fF of CL at 27 C, computed
    * - Line errors at the closest decision (RRST and switch residue, offset unit placement), 0.5 LSB less the smallest margin
-     - 0.56 mV
+     - 0.55 mV
      - 0.043
      - conversion_500k at tt, extracted, CI
    * - Droop of CL alone, share to the last decision, ff_hot
@@ -388,9 +388,9 @@ CI time
 
 Each whole-column bench gives ``.tran`` its maximum step (10 ns; 40 ns at 50 kS/s, where 72 of every 80 cycles are idle), runs the conversion and memory benches under gear at ``reltol=1e-3`` with the KLU solver (with Sparse 1.3 some runs flipped bitcells or stopped, and the trapezoidal rule rang, doc/failures.rst), and simulates every level once from fixed-seed patterns plus the all-ones and history cases, 28 conversions at 500 kS/s and 1 MS/s. The comparator's offset is one bisection of 11 decisions after a polarity step. In four conversions at tt, before the array was drawn, the maximum step of 10 ns took 165 s against 190 s without it, with the same codes and a power of 0.50697 uW against 0.50653 uW; ``reltol=1e-3`` then took 90 s against 165 s at 1e-4, with a smallest margin of 0.39765 LSB against 0.39750 LSB and a power of 0.50549 uW against 0.50697 uW.
 
-The table gives the time of each run in the CI run of 2026-12-25, read from the run folders by tools/bench_times.tcl, which ``make signoff`` prints last. Each bench's ``minutes`` in signoff/column.toml is at least twice its longest time here.
+The table gives the time of each run in the CI run of 2026-12-25 at commit a058f80, read from the run folders by tools/bench_times.tcl, which ``make signoff`` prints last. Each bench's ``minutes`` in signoff/column.toml is at least twice its longest time here.
 
-.. list-table:: Time of each run, CI run of 2026-12-25 (minutes of one core)
+.. list-table:: Time of each run, CI run of 2026-12-25 at commit a058f80 (minutes of one core)
    :header-rows: 1
 
    * - Run
@@ -412,31 +412,31 @@ The table gives the time of each run in the CI run of 2026-12-25, read from the 
    * - column
      - comparator_line
      - fs_hot
-     - 4.1
+     - 3.7
    * - column
      - comparator_line
      - ss_cold
-     - 4.7
+     - 4.0
    * - column
      - comparator_offset
      - tt
-     - 15.8
+     - 12.6
    * - column
      - comparator_timing
      - ff_hot
-     - 0.5
+     - 0.4
    * - column
      - comparator_timing
      - fs_hot
-     - 0.4
+     - 0.3
    * - column
      - comparator_timing
      - sf_cold
-     - 0.4
+     - 0.3
    * - column
      - comparator_timing
      - ss_cold
-     - 0.4
+     - 0.3
    * - column
      - comparator_timing
      - tt
@@ -444,11 +444,11 @@ The table gives the time of each run in the CI run of 2026-12-25, read from the 
    * - column
      - conversion_1m
      - ff_hot
-     - 9.3
+     - 8.3
    * - column
      - conversion_1m
      - fs_hot
-     - 8.8
+     - 7.7
    * - column
      - conversion_1m
      - sf_cold
@@ -456,47 +456,47 @@ The table gives the time of each run in the CI run of 2026-12-25, read from the 
    * - column
      - conversion_1m
      - ss_cold
-     - 8.9
+     - 8.0
    * - column
      - conversion_1m
      - tt
-     - 9.8
+     - 8.2
    * - column
      - conversion_500k
      - ff_hot
-     - 9.7
+     - 8.6
    * - column
      - conversion_500k
      - fs_hot
-     - 10.2
+     - 8.0
    * - column
      - conversion_500k
      - sf_cold
-     - 11.4
+     - 8.5
    * - column
      - conversion_500k
      - ss_cold
-     - 3.6
+     - 7.9
    * - column
      - conversion_500k
      - tt
-     - 10.2
+     - 8.1
    * - column
      - conversion_50k
      - ff_hot
-     - 13.2
+     - 10.4
    * - column
      - conversion_50k
      - ss_cold
-     - 13.5
+     - 10.6
    * - column
      - conversion_50k
      - tt
-     - 13.4
+     - 10.5
    * - column
      - droop
      - ff_hot
-     - 4.9
+     - 3.7
    * - column
      - logic
      - tt
@@ -504,33 +504,33 @@ The table gives the time of each run in the CI run of 2026-12-25, read from the 
    * - column
      - memory
      - ff_hot
-     - 5.5
+     - 4.2
    * - column
      - memory
      - fs_hot
-     - 5.5
+     - 4.1
    * - column
      - memory
      - sf_cold
-     - 5.7
+     - 4.3
    * - column
      - memory
      - ss_cold
-     - 5.2
+     - 4.0
    * - column
      - memory
      - tt
-     - 5.7
+     - 4.2
    * - fault reset_gate_to_vref
      - droop
      - ff_hot
-     - 4.3
+     - 3.8
    * - fault trial_bit_kept
      - logic
      - tt
      - 0.0
 
-``make check`` ran for 31 minutes on 8 cores and ended with SIGNOFF PASS for the drawn array and SIGNOFF FAIL for the column (memory read-back at sf_cold and two stopped runs, not yet in signoff/pending). A second clean-clone run of the same design with those items pending gave the same figures and ended SIGNOFF OPEN for the column, exit 0, in 24 minutes and 154 CPU-minutes: the same runs took about a quarter less time than in the first. The total is 194 CPU-minutes against the 180 of the budget; on two cores the runs would take at least 97 minutes if they packed evenly, within CI's 120.
+``make check`` ran for 25 minutes on 8 cores and ended with SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the column, exit 0, with 163 CPU-minutes added up from the runs, within the budget of 180. Earlier clean-clone runs of 2026-12-25 took 194 and 154 CPU-minutes for one design, so the same runs vary by about a quarter with the load of the machine. On two cores the runs would take at least 82 minutes if they packed evenly, within CI's 120.
 
 The conversion benches contain:
 

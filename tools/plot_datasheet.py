@@ -34,14 +34,18 @@ def main():
     run = Path(sys.argv[1])
     figure, axes = plt.subplots(figsize=(4.2, 3.6), dpi=110)
     axes.plot([0, 16], [0, 16], color="0.8", linewidth=1)
+    counts = set()
     for offset, corner in enumerate(CORNERS):
         points = conversions(run, "conversion_500k", corner)
+        counts.add(len(points))
         shift = (offset - 2) * 0.08
         axes.plot([n + shift for n, _ in points], [code for _, code in points],
                   "o", markersize=3, label=corner)
     axes.set_xlabel("popcount n")
     axes.set_ylabel("code")
-    axes.set_title("500 kS/s, schematic, 46 conversions a corner", fontsize=9)
+    if len(counts) != 1:
+        sys.exit(f"plot_datasheet: the corners hold {sorted(counts)} conversions")
+    axes.set_title(f"500 kS/s, extracted array, {counts.pop()} conversions a corner", fontsize=9)
     axes.set_xticks(range(0, 17, 2))
     axes.set_yticks(range(0, 17, 2))
     axes.legend(fontsize=7, loc="upper left")

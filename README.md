@@ -18,23 +18,23 @@ A conversion takes eight cycles of the 4 MHz clock (reset, compute, share, five 
 
 ## Results
 
-Each figure names its run and where it comes from: the extracted array (the whole-column benches simulate the extracted netlist of the drawn unit array, with every other block from its schematic), the schematic, or the logic in Icarus. "CI" is the clean-clone run of `.ci/run` of 2026-12-25 (`signoff run` on signoff/column.toml and signoff/cap_array.toml).
+Each figure names its run and where it comes from: the extracted array (the whole-column benches simulate the extracted netlist of the drawn unit array, with every other block from its schematic), the schematic, or the logic in Icarus. "CI" is the clean-clone run of `.ci/run` of 2026-12-25 at commit a058f80 (`signoff run` on signoff/column.toml and signoff/cap_array.toml).
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
-| Code error, 17 levels, 500 kS/s | 1 LSB | 0 LSB over 28 conversions, smallest margin 0.421 LSB (ff_hot); at ss_cold the run stopped with a timestep too small (listed in signoff/pending) | tt, ff_hot, sf_cold, fs_hot | extracted array | CI |
-| Code error, 17 levels, 50 kS/s | 1 LSB | 0 LSB over 17 conversions; smallest margin 0.421 LSB | tt, ss_cold, ff_hot | extracted array | CI |
-| Code error, 17 levels, 1 MS/s (stretch) | 1 LSB | 0 LSB over 28 conversions, smallest margin 0.416 LSB (ff_hot); at sf_cold the run stopped with a timestep too small | tt, ss_cold, ff_hot, fs_hot | extracted array | CI |
-| Memory read-back | 0 rows | 0 of 16 rows wrong at four corners; 4 rows wrong at sf_cold, not met (signoff/pending) | all five | extracted array | CI |
+| Code error, 17 levels, 500 kS/s | 1 LSB | 0 LSB over 28 conversions, smallest margin 0.421 LSB (ff_hot) | all five | extracted array | CI |
+| Code error, 17 levels, 50 kS/s | 1 LSB | 0 LSB over 17 conversions, smallest margin 0.421 LSB (ff_hot) | tt, ss_cold, ff_hot | extracted array | CI |
+| Code error, 17 levels, 1 MS/s (stretch) | 1 LSB | 0 LSB over 28 conversions, smallest margin 0.416 LSB (ff_hot) | all five | extracted array | CI |
+| Memory read-back | 0 rows | 0 of 16 rows wrong | all five | extracted array | CI |
 | Comparator offset sigma | 5 mV | 2.12 mV over 30 fixed-seed samples | tt | schematic | CI |
 | Droop, share to last decision | 0.5 LSB | 0.072 LSB (CL against RL 0.0043 LSB) | ff_hot | extracted array | CI |
-| Analog power, 500 kS/s | 1.5 uW | 0.680 uW (column 0.460, pin buffers 0.220); the write pins, buffered since, were not counted in that run | tt | extracted array | CI |
-| Analog power, 50 kS/s | 0.2 uW | 0.103 uW (column 0.066, pin buffers 0.037); the write pins were not counted in that run | tt | extracted array | CI |
+| Analog power, 500 kS/s | 1.5 uW | 0.681 uW (column 0.459, pin buffers 0.222) | tt | extracted array | CI |
+| Analog power, 50 kS/s | 0.2 uW | 0.106 uW (column 0.066, pin buffers 0.040) | tt | extracted array | CI |
 | Drawn array: DRC, LVS, C(RL) against C(CL) | 0, match, 2 % | 0, match, -0.087 % | tt, ss_cold, ff_hot | layout and its extraction | CI |
 | Logic bench and reset test | 0 | 0 failures, 0 unknown outputs | none (Icarus) | logic | CI |
 | Model against transistors, flow routing and slack | | not built | | | signoff/pending |
 
-The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. The datasheet gives every figure at every corner, the error budget, the corners where the specification's ranges cross and the mismatch runs, each with its run. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. The first CI run of 2026-12-25 on this design ended SIGNOFF PASS for the drawn array and SIGNOFF FAIL for the column, because memory read-back at sf_cold and two conversion runs that ngspice stopped were not yet listed as pending; a second clean-clone run with them in signoff/pending gave the same figures and ended SIGNOFF PASS for the array and SIGNOFF OPEN for the column, exit 0.
+The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. The datasheet gives every figure at every corner, the error budget, the corners where the specification's ranges cross and the mismatch runs, each with its run. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. That run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the column, exit 0: what fails is the model and the flow, which are not built yet.
 
 ## Use
 
@@ -45,7 +45,7 @@ On a fresh machine, from the project's root:
 | `make sweep` | the main job: one transistor-level conversion sweep of the whole column at tt, printing code against popcount for every conversion |
 | `make check` | the tests (`make test`), then `signoff run` on each configuration in signoff/, then the pending list |
 
-`.ci/run` installs what the project uses from the distribution (and KLayout's Python module if python3 lacks it) and calls `make check`, which took @CI_MIN@ minutes on 8 cores in the run of 2026-12-25 (@CPU_MIN@ CPU-minutes added up from the benches; doc/datasheet.rst tables each bench). To run one bench at one corner on one core while working: `signoff sim signoff/column.toml conversion_500k --corner tt -j 1`. `make netlists` and `make cases` remake the generated netlists and bench stimuli, which are committed. `make layout` draws the unit array into build/layout/cap_array.gds and `make doc/plots/cap_array.png` its picture. Outside CI, `make crossings` (about 58 CPU-minutes) runs each block's shortest bench where the specification's ranges cross, and `make mismatch` (about 370 CPU-minutes) the fixed-seed mismatch samples of the level sweep and the memory read; doc/datasheet.rst records both. `make leakage` runs the off-current bench of doc/failures.rst at ff_hot, tt and ss_cold. `python3 tools/plot_datasheet.py build/signoff/column` draws the datasheet's plot from a finished `signoff run` and needs matplotlib.
+`.ci/run` installs what the project uses from the distribution (and KLayout's Python module if python3 lacks it) and calls `make check`, which took 25 minutes on 8 cores in that run (163 CPU-minutes added up from the benches; doc/datasheet.rst tables each bench). To run one bench at one corner on one core while working: `signoff sim signoff/column.toml conversion_500k --corner tt -j 1`. `make netlists` and `make cases` remake the generated netlists and bench stimuli, which are committed. `make layout` draws the unit array into build/layout/cap_array.gds and `make doc/plots/cap_array.png` its picture. Outside CI, `make crossings` (about 58 CPU-minutes) runs each block's shortest bench where the specification's ranges cross, and `make mismatch` (about 370 CPU-minutes) the fixed-seed mismatch samples of the level sweep and the memory read; doc/datasheet.rst records both. `make leakage` runs the off-current bench of doc/failures.rst at ff_hot, tt and ss_cold. `python3 tools/plot_datasheet.py build/signoff/column` draws the datasheet's plot from a finished `signoff run` and needs matplotlib.
 
 ## Tools
 
