@@ -117,6 +117,8 @@ Blocks
 
 The offset unit sits below half a unit because the extracted rows carry a little more charge than the ideal. Each row plate couples 0.087 fF to its own ROW, which rises while a W = 0 plate floats during compute, and that outweighs the charge that RRST leaves on the plate as it falls. With the offset unit at 0.46 the thresholds of random weights and of X all ones sit about equally either side of their ideal places.
 
+No stability or start-up row applies, because the column has no feedback amplifier and no self-biased block. The comparator is a clocked stage whose tail is a resistor and a capacitor switched by CMPCLK, every other block is a switch, an inverter or a buffer, and VREF comes from outside the column. The one element with more than one DC solution is the comparator's SR latch, which RESET clears, so every conversion starts from DEC low.
+
 Layout
 ------
 
