@@ -1,5 +1,5 @@
 IVERILOG ?= iverilog
-LOGIC_SOURCES := rtl/sar_cosim.sv rtl/sar_control.sv
+LOGIC_SOURCES := rtl/sar_cosim.sv rtl/sar_control.sv rtl/clock_gate.sv
 
 .PHONY: logic logic-test
 

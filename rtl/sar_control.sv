@@ -26,7 +26,8 @@ module sar_control (
   logic       compute_rise;
   logic       compute_fall;
   logic       decide;
-  logic       clock_enable;
+  logic       clock_low;
+  logic       gated_clock;
   logic [4:0] kept;
 
   // an unknown decision drops the trial bit, so no x reaches the state
@@ -109,11 +110,15 @@ module sar_control (
   assign compute = compute_rise | compute_fall;
 
   // comparator clock gate
-  always_latch begin
-    if (!rst_n)   clock_enable = 1'b0;
-    else if (clk) clock_enable = decide;
-  end
+  assign clock_low = ~clk;
 
-  assign cmpclk = ~clk & clock_enable;
+  clock_gate comparator_gate (
+    .clk    (clock_low),
+    .enable (decide),
+    .gated  (gated_clock)
+  );
+
+  // the kit's gate has no reset and powers up unknown, so decide, which resets at once, clears its output
+  assign cmpclk = gated_clock & decide;
 
 endmodule

@@ -7,7 +7,7 @@ mkdir -p "$work"
 
 run_bench() {
   local name=$1 figure=$2 log=$work/$1.log
-  iverilog -g2012 -Wall -o "$work/$name.vvp" "$root/tests/logic/$name.sv" "$root/rtl/sar_control.sv"
+  iverilog -g2012 -Wall -o "$work/$name.vvp" "$root/tests/logic/$name.sv" "$root/rtl/sar_control.sv" "$root/rtl/clock_gate.sv"
   vvp -n "$work/$name.vvp" > "$log"
   cat "$log" >&2
 

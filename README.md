@@ -32,7 +32,7 @@ Each figure names its run and where it comes from: the extracted array (the whol
 | Analog power, 50 kS/s | 0.2 uW | 0.106 uW (column 0.066, pin buffers 0.040) | tt | extracted array | CI |
 | Drawn array: DRC, LVS, C(RL) against C(CL) | 0, match, 2 % | 0, match, -0.087 % | tt, ss_cold, ff_hot | layout and its extraction | CI |
 | Logic bench and reset test | 0 | 0 failures, 0 unknown outputs | none (Icarus) | logic | CI |
-| Model against transistors, flow routing and slack | | not built | | | signoff/pending |
+| Model against transistors | 0.5 LSB | not built | | | signoff/pending |
 
 The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. The datasheet gives every figure at every corner, the error budget, the corners where the specification's ranges cross and the mismatch runs, each with its run. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. That run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the column, exit 0: what fails is the model and the flow, which are not built yet.
 
@@ -49,7 +49,7 @@ On a fresh machine, from the project's root:
 
 ## Tools
 
-The project needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (the release that ngspice's ivlng plug-in loads; the 12.0 in /usr/bin is refused), tclsh 8.6 with tcllib, GNU make, KLayout 0.30 with the kit's PCells for the drawn array (layout/cap_array.py is Python, because KLayout runs Python and Ruby scripts and not Tcl), python3 with the klayout module for layout/rules.py, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row of signoff/column.limits.toml and signoff/cap_array.limits.toml, copies of the locked limits, and the project rows of the two configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (the release that ngspice's ivlng plug-in loads; the 12.0 in /usr/bin is refused), tclsh 8.6 with tcllib, GNU make, KLayout 0.30 with the kit's PCells for the drawn array (layout/cap_array.py is Python, because KLayout runs Python and Ruby scripts and not Tcl), python3 with the klayout module for layout/rules.py, OpenROAD, Yosys and the stock OpenROAD flow in FLOW_HOME for flow/run_flow.tcl, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row of signoff/column.limits.toml and signoff/cap_array.limits.toml, copies of the locked limits, and the project rows of the two configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Layout of the tree
 
@@ -57,7 +57,8 @@ The project needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Ver
 |---|---|
 | spice/ | one block a file, hand-written, except cap_array.spice and stackcap_column.spice, which spice/write_netlists.tcl types out |
 | layout/ | cap_array.py, which draws the unit array from the kit's PCells, the plot of it, and rules.py, which measures LU.b and the wide-line spacing on the drawn array |
-| rtl/ | sar_control.sv and the cosimulation wrapper |
+| rtl/ | sar_control.sv, its clock gate and the cosimulation wrapper |
+| flow/ | the stock OpenROAD flow's configuration and constraints for sar_control, and run_flow.tcl, which runs it and reports routing, slack and power |
 | bench/ | plain ngspice decks, one a bench, and the shared harness |
 | meas/ | the code-error, margin, droop, read-back and array-capacitance measurements in Tcl |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), Icarus testbenches, and the stimuli under tests/cases/, written by tools/make_cases.tcl |

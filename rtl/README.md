@@ -1,6 +1,6 @@
 # SAR control
 
-sar_control sequences one conversion of the column in eight cycles of the 4 MHz clock. It drives the reset switches, the row drivers and the DAC, gates the comparator clock, and collects the five decisions MSB first into the code. It is plain synthesisable SystemVerilog with one latch, the enable of the comparator clock gate.
+sar_control sequences one conversion of the column in eight cycles of the 4 MHz clock. It drives the reset switches, the row drivers and the DAC, gates the comparator clock, and collects the five decisions MSB first into the code. It is plain synthesisable SystemVerilog. The comparator clock passes through clock_gate (rtl/clock_gate.sv), which instantiates the kit's latch-based gate sg13g2_lgcp_1 in synthesis (SYNTHESIS defined) and models it with a latch and an AND gate in simulation.
 
 ## Ports
 
@@ -32,7 +32,7 @@ speed is sampled at the rising edge that ends the reset cycle. When it is high t
 
 At the rising edge that starts decide cycle 3 the trial is 10000. At each later rising edge dec is sampled, the current trial bit is kept when dec is high and dropped when it is low, and the next lower bit is set. The edge that ends cycle 7 takes the last decision, loads code and raises valid for one cycle.
 
-compute is the OR of a rising-edge flop (cycles 1 and 2) and a falling-edge copy of it, so it falls half a cycle after reset and only one input of the OR changes at a time. cmpclk is ~clk ANDed with an enable that a latch, transparent while clk is high, takes from the decide state. The enable is therefore stable for the whole low phase of clk and cmpclk cannot glitch.
+compute is the OR of a rising-edge flop (cycles 1 and 2) and a falling-edge copy of it, so it falls half a cycle after reset and only one input of the OR changes at a time. cmpclk is the gate's output on ~clk with decide as its enable, ANDed with decide. The gate's latch is transparent while clk is high, so the enable is stable for the whole low phase of clk and cmpclk cannot glitch. The kit's gate has no reset and its latch powers up unknown. decide, which rst_n clears at once, holds cmpclk low until the latch has seen a high phase of clk, and an asynchronous reset in a decide cycle ends the pulse at once, as the testbench expects. decide rises at the edge that starts cycle 3, while the gated clock is low, and falls at the edge that ends cycle 7, where the gated clock falls too, so the AND cannot glitch either. OpenSTA infers no gating check on that AND, so the flow does not time this pair.
 
 An unknown dec in simulation drops the trial bit, so an x on the comparator never reaches the state.
 
@@ -56,7 +56,7 @@ ngspice runs the logic through d_cosim with Icarus (simulation="ivlng"). Verilat
 | 5 to 1 | code[4] to code[0] |
 | 0 | valid |
 
-`make logic` compiles rtl/sar_cosim.sv and rtl/sar_control.sv into build/logic/sar_cosim.vvp with the iverilog on the path (or IVERILOG). It must be the Icarus release of ngspice's libvvp (13.0 here), because libvvp refuses a file compiled by another release. The Icarus 12.0 in /usr/bin is one such. The subcircuit sar_logic in bench/sar_logic.inc loads that file and has the ports
+`make logic` compiles rtl/sar_cosim.sv, rtl/sar_control.sv and rtl/clock_gate.sv into build/logic/sar_cosim.vvp with the iverilog on the path (or IVERILOG). It must be the Icarus release of ngspice's libvvp (13.0 here), because libvvp refuses a file compiled by another release. The Icarus 12.0 in /usr/bin is one such. The subcircuit sar_logic in bench/sar_logic.inc loads that file and has the ports
 
     sar_logic CLK RST_N SPEED DEC RESET COMPUTE SEL4 SEL3 SEL2 SEL1 SEL0 CMPCLK CODE4 CODE3 CODE2 CODE1 CODE0 VALID VDD VSS
 
@@ -83,3 +83,24 @@ The model line names the compiled file as `$ROOT/build/logic/sar_cosim.vvp`. sig
 | tests/logic/cosim_check.cir | sar_logic in ngspice at tt, three conversions at 500 kS/s and two at 50 kS/s, decisions from a PWL source for codes 22, 9, 16, 0 and 13 | codes_ok = 1, trials_ok = 1, 5 valid and 25 cmpclk pulses, periods 2 us and 20 us |
 
 tests/logic/run.sh builds and runs both Icarus testbenches (`make logic-test`) and prints failures and unknown_outputs. It exits non-zero when either fails to compile or run. Icarus takes the else branch of a condition that is x, so the reset test can miss a register without reset whose x only steers an if.
+
+## Flow
+
+`tclsh flow/run_flow.tcl` takes sar_control from the RTL through the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) on one core, in build/flow. It then times the final design in one OpenROAD session for each corner, with only that corner's Liberty loaded and the parasitics that the flow extracted, and reports the power at the typical corner. It prints four figures and exits non-zero when a step fails or a figure is missing from its report. signoff runs it as the bench flow of signoff/column.toml.
+
+| Figure | Meaning |
+|---|---|
+| route_violations | DRC markers of the detailed router's check on the final design |
+| slack_slow_ns | worst setup or hold slack at slow (1.08 V, 125 C) |
+| slack_fast_ns | worst setup or hold slack at fast (1.32 V, -40 C) |
+| logic_power_uw | total power at typical (1.2 V, 25 C) with the 4 MHz clock |
+
+flow/constraint.sdc constrains the 8 MHz clock of the 1 MS/s case (125 ns), so the 4 MHz case holds as well. Every data input and output has a budget of 20 % of the period against clk, and dec one of 30 % against cmpclk, a generated clock on the cmpclk port. The derate is 5 % early and late on cells and nets. The power report reads the same constraints with LOGIC_CLOCK_NS = 250. Its activity is set on the inputs: dec toggles in 0.3 of the cycles, rst_n stays high and speed low (500 kS/s), and OpenSTA propagates the rest. The activity is given as a density, because OpenSTA's `set_power_activity -activity` divides by a clock period that reads 0 before the first timing update and then gives densities near 5e10 per second.
+
+flow/config.mk follows the flow's known settings for this kit. The flow repairs at both corners (CORNERS = slow fast) with a hold margin of 0.1 ns. The clock tree has clusters of 8, the Liberty's fanout limit. The tracks lie on the cells' grid (flow/make_tracks.tcl), and global routing keeps 30 % of each layer back (flow/fastroute.tcl). The fill cells exclude decaps. The core is placed at 30 % utilization.
+
+| Run | route_violations | slack_slow_ns | slack_fast_ns | logic_power_uw | Time |
+|---|---|---|---|---|---|
+| `signoff sim signoff/column.toml flow -j 1` | 0 | 0.373 | 0.129 | 9.84 | 65 to 78 s on one core |
+
+The worst slack at both corners is hold, on the code register's path from its own output back to its input while it holds the code. Setup has more than 23 ns of slack at slow, on dec.
