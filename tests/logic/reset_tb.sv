@@ -12,8 +12,11 @@ module reset_tb;
   logic        dec     [3];
   logic [13:0] outputs [3];
   logic [13:0] unknown [3];
+  logic [18:0] state   [3];
+  logic [18:0] unknown_state [3];
 
   int unknown_outputs = 0;
+  int unknown_registers = 0;
   int checks = 0;
 
   // one copy for each input value, so every copy starts from power-up
@@ -39,15 +42,24 @@ module reset_tb;
     );
 
     assign outputs[c] = {reset, compute, sel, cmpclk, code, valid};
+
+    // Icarus takes the else branch of an x condition, so a register without reset whose x only
+    // steers an if leaves the outputs known; the state registers are looked at directly
+    assign state[c] = {dut.cycle, dut.holding, dut.hold_count, dut.bit_mask, dut.compute_rise,
+                       dut.compute_fall, dut.decide};
   end
 
   // copy each word first, because this Icarus reads a bit of an array word as unknown
   task automatic look();
     logic [13:0] word;
+    logic [18:0] registers;
     for (int c = 0; c < 3; c++) begin
       word = outputs[c];
       for (int i = 0; i < 14; i++)
         if (word[i] === 1'bx || word[i] === 1'bz) unknown[c][i] = 1'b1;
+      registers = state[c];
+      for (int i = 0; i < 19; i++)
+        if (registers[i] === 1'bx || registers[i] === 1'bz) unknown_state[c][i] = 1'b1;
     end
     checks++;
   endtask
@@ -59,6 +71,7 @@ module reset_tb;
   initial begin
     for (int c = 0; c < 3; c++) begin
       unknown[c] = '0;
+      unknown_state[c] = '0;
       rst_n[c] = 1'bx;
       clk[c] = VALUES[c];
       speed[c] = VALUES[c];
@@ -82,11 +95,14 @@ module reset_tb;
     end
 
     for (int c = 0; c < 3; c++) begin
-      $display("inputs at %b: %0d unknown outputs", VALUES[c], $countones(unknown[c]));
+      $display("inputs at %b: %0d unknown outputs, %0d unknown register bits", VALUES[c],
+               $countones(unknown[c]), $countones(unknown_state[c]));
       unknown_outputs += $countones(unknown[c]);
+      unknown_registers += $countones(unknown_state[c]);
     end
     if (checks != 3 + 2 * CYCLES) unknown_outputs++;
     $display("unknown_outputs = %0d", unknown_outputs);
+    $display("unknown_registers = %0d", unknown_registers);
     $finish;
   end
 

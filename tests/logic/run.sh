@@ -6,20 +6,23 @@ work=$root/build/logic/tests
 mkdir -p "$work"
 
 run_bench() {
-  local name=$1 figure=$2 log=$work/$1.log
+  local name=$1 log=$work/$1.log
+  shift
   iverilog -g2012 -Wall -o "$work/$name.vvp" "$root/tests/logic/$name.sv" "$root/rtl/sar_control.sv" "$root/rtl/clock_gate.sv"
   vvp -n "$work/$name.vvp" > "$log"
   cat "$log" >&2
 
   # a figure that is missing or printed twice means the run did not finish
-  local lines
-  lines=$(grep -c "^$figure = [0-9][0-9]*$" "$log" || true)
-  if [ "$lines" != 1 ]; then
-    echo "$name: no single '$figure' line in $log" >&2
-    exit 1
-  fi
-  grep "^$figure = " "$log"
+  local figure lines
+  for figure in "$@"; do
+    lines=$(grep -c "^$figure = [0-9][0-9]*$" "$log" || true)
+    if [ "$lines" != 1 ]; then
+      echo "$name: no single '$figure' line in $log" >&2
+      exit 1
+    fi
+    grep "^$figure = " "$log"
+  done
 }
 
 run_bench sar_control_tb failures
-run_bench reset_tb unknown_outputs
+run_bench reset_tb unknown_outputs unknown_registers

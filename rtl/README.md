@@ -79,10 +79,10 @@ The model line names the compiled file as `$ROOT/build/logic/sar_cosim.vvp`. sig
 | Test | What it checks | Result |
 |---|---|---|
 | tests/logic/sar_control_tb.sv | every level from 0 to 16 at both speeds against a behavioural comparator (dec = trial <= n), every output in both halves of every cycle, and an asynchronous reset in a decide cycle | failures = 0 |
-| tests/logic/reset_tb.sv | three copies from power-up with every input at 0, 1 and x, through reset and 170 cycles after it; counts the outputs of each copy that were ever x or z | unknown_outputs = 0 |
+| tests/logic/reset_tb.sv | three copies from power-up with every input at 0, 1 and x, through reset and 170 cycles after it; counts the outputs and the bits of the state registers (cycle, holding, hold_count, bit_mask, compute_rise, compute_fall, decide) of each copy that were ever x or z after reset | unknown_outputs = 0, unknown_registers = 0 |
 | tests/logic/cosim_check.cir | sar_logic in ngspice at tt, three conversions at 500 kS/s and two at 50 kS/s, decisions from a PWL source for codes 22, 9, 16, 0 and 13 | codes_ok = 1, trials_ok = 1, 5 valid and 25 cmpclk pulses, periods 2 us and 20 us |
 
-tests/logic/run.sh builds and runs both Icarus testbenches (`make logic-test`) and prints failures and unknown_outputs. It exits non-zero when either fails to compile or run. Icarus takes the else branch of a condition that is x, so the reset test can miss a register without reset whose x only steers an if.
+tests/logic/run.sh builds and runs both Icarus testbenches (`make logic-test`) and prints failures, unknown_outputs and unknown_registers. It exits non-zero when either fails to compile or run, or a figure is missing. Icarus takes the else branch of a condition that is x, so a register without reset whose x only steers an if leaves every output known. The reset test therefore looks at the state registers too, and the planted fault tests/faults/hold_flag_without_reset.patch (the hold flag without its reset) must raise unknown_registers while unknown_outputs stays 0. The clock gate's latch is left out: the kit's gate has no reset, and decide holds cmpclk low until the latch has seen a high phase of clk.
 
 ## Flow
 
