@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cases generated layout test signoff check sweep leakage crossings mismatch clean
+.PHONY: all netlists cases generated layout test signoff check sweep leakage crossings mismatch model-records clean
 
 all: logic
 
@@ -83,6 +83,17 @@ mismatch: logic layout
 	signoff sim signoff/column.toml conversion_500k --corner tt,ss_cold --samples 10 --out build/mismatch/sweep || status=1; \
 	signoff sim signoff/column.toml memory --corner tt --samples 30 --out build/mismatch/memory || status=1; \
 	exit $$status
+
+# outside CI: the model's transfer curve and code histogram over fixed-seed random vectors, with
+# parameters from the block runs of model_budget at tt
+MODEL_VECTORS := 100000
+
+model-records: logic layout
+	signoff sim signoff/column.toml model_budget --corner tt --out build/model_records/blocks -j 1
+	$(TCLSH) bench/model.tcl records --params build/model_records/blocks/spec/model_budget/tt/model_params.txt \
+	  --out build/model_records --count $(MODEL_VECTORS)
+	column -t build/model_records/transfer.txt
+	column -t build/model_records/histogram.txt
 
 clean:
 	rm -rf build

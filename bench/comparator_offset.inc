@@ -4,12 +4,13 @@
 .param cycle=250n
 .param ramp=10n
 .param start=100n
-.param polarity_step=0.314
 .param preset=0
 .param level=0
 .csparam cycle={cycle}
 .csparam start={start}
 .csparam polarity_step={polarity_step}
+.csparam plate_range={plate_range}
+.csparam bisection_steps={bisection_steps}
 .csparam directions={directions}
 
 * supplies rise from zero, so the operating point is unique and the sr latch powers up on its own
@@ -186,18 +187,21 @@ print polarity_ok
 set threshold = $&half
 
 * bisection on the plate level after a high decision, and with two directions after a low one too
-* the plate range of 0.171 v moves the input by about 13 mv, six sigma of the offset
+let plate_low = -plate_range
+set plate_low = $&plate_low
+set plate_high = $&plate_range
+set steps = $&bisection_steps
 foreach direction -1 1
   if ($direction gt 0) and (directions lt 2)
     break
   end
-  set low = -0.171
-  set high = 0.171
+  set low = $plate_low
+  set high = $plate_high
   set input_high = 0
   set input_low = 0
   set highs = 0
   set lows = 0
-  repeat 11
+  repeat $steps
     let middle = ($low + $high)/2
     set middle = $&middle
     let preset = $direction*$step

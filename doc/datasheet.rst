@@ -242,6 +242,43 @@ Power is VDD times the mean current from VDD and from the supplies of the kit bu
 
    Code against popcount at 500 kS/s, every corner, extracted array (bench conversion_500k in the CI run of 2026-12-25 at commit a058f80, drawn by tools/plot_datasheet.py; points of the corners are spread sideways to be seen).
 
+Model
+~~~~~
+
+model/column_model.sv is a real-number model of the column with the pins of stackcap_column (VDD, VSS and VREF as real inputs). A bitcell follows WDATA while its wordline is high. At the fall of COMPUTE it counts the active rows n (W and X both 1) and the idle rows (X high, W low), and at each CMPCLK rise it forms the line's residue in LSB and the comparator's input:
+
+    residue = D - n - 1/2 + injection + idle_row x idle rows + active_row x n + kickback x decisions + droop x time since the first decision
+
+    input = residue + offset / LSB + noise
+
+and DEC goes high when the input is below zero. RESET clears DEC. The parameters are read at run time from a file (+model_params), and without it every term is zero. The bench model_budget simulates the blocks at its corner (the lines with the DAC stepping, a bisection of 12 decisions for the offset, a .noise run for the noise) and runs the model under sar_control over the 17 levels; the bench model does the same, then simulates the whole column at 500 kS/s and 50 kS/s over the 17 levels and compares the residue at the last decision of each level. kT/C, the decision delay, mismatch and the DAC's nonlinearity are not in the model yet.
+
+.. list-table:: Model parameters at tt (signoff sim of the bench model, 2026-12-25, schematic blocks on the extracted array)
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - lsb_mv
+     - 12.963
+   * - injection_lsb
+     - 0.0321
+   * - idle_row_lsb, for each idle row
+     - -0.0066
+   * - active_row_lsb, for each active row
+     - 0.00006
+   * - kickback_lsb, for each decision
+     - 0.0018
+   * - droop_lsb_per_us
+     - -0.00007
+   * - offset_mv
+     - 0.015
+   * - noise_uv (estimate from .noise)
+     - 277
+
+In that run the model and the transistors agreed within 0.024 LSB at 50 kS/s, and missed the limit of 0.5 LSB at 500 kS/s, because the transistor column lost its weights from 29 us on (doc/failures.rst). The dot product's SNR over 10,000 fixed-seed random vectors on the model is 35.8 dB, the variance of n over the mean square of the residue's estimate of n less n. With one comparator input device at half width (the planted fault) the offset is 18.8 mV and every code of the model comes out one count low.
+
+``make model-records`` runs the model over 100,000 fixed-seed random vectors, with popcounts drawn evenly over 0 to 16 and parameters from its own block runs at tt, and writes the transfer curve and the code histogram to build/model_records (about 2 minutes). In its run of 2026-12-25 every one of the 100,000 codes equalled its popcount, so the mean code at each n is n with no spread, and the histogram holds 5,812 to 6,123 conversions at each code from 0 to 16. At tt the model's terms leave at least 0.46 LSB of margin, so only a larger offset (mismatch, which the model does not draw yet) could move a code.
+
 Error budget
 ~~~~~~~~~~~~
 

@@ -273,3 +273,12 @@ The next CI run (2026-12-25, trapezoidal rule with KLU, write pins buffered) sto
 Cause: the trapezoidal rule does not damp the fast modes of the bitcells and of the comparator's latch, so an edge leaves them ringing from step to step, which can flip a cell or tip the latch.
 
 Fix: back to gear at ``reltol=1e-3``, now with KLU. With gear and KLU the decks that had failed ran through right: the memory deck at sf_cold of the CI run before (none of the six probed bitcells flipped), conversion_500k at ss_cold past 20.0 us, tt mismatch sample 3 past 22.0 us, conversion_500k at sf_cold of this run (no bitcell flipped up to 15 us) and conversion_1m at fs_hot (every level right, 4.0 minutes against 3.0 under trap and 7.2 at ``reltol=1e-4``). Each of those failures moved with any change of the deck, so these reruns show that gear with KLU passes them, not that it never stops.
+
+Weights lost in the model bench's 500 kS/s case
+-----------------------------------------------
+
+The bench model simulates the whole column at 500 kS/s with every weight written to 1 in the first 2 us and one conversion a level. In its first run (``signoff sim`` at tt, 2026-12-25, gear with KLU) the first thirteen conversions came out right and the last four (levels 13, 14, 1 and 15, from about 29 us on) came out 0, with no write after the first 2 us. The stimulus holds the right X words at every one of those conversions (checked from its PWL sources), so the lines carried the charge of no row at all.
+
+Cause: not found. It looks like the bitcell flips of the entries above, in which every cell changed state in one time step during a decision, but the bitcells were not probed in this run.
+
+Fix: none yet. model_agreement stands in signoff/pending with this figure (15 LSB at 500 kS/s, 0.024 LSB at 50 kS/s).

@@ -5,10 +5,14 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$root/build/logic/tests
 mkdir -p "$work"
 
+# name, the bench's own sources beside the logic, then its figures
 run_bench() {
   local name=$1 log=$work/$1.log
-  shift
-  iverilog -g2012 -Wall -o "$work/$name.vvp" "$root/tests/logic/$name.sv" "$root/rtl/sar_control.sv" "$root/rtl/clock_gate.sv"
+  local -a sources
+  read -r -a sources <<< "$2"
+  shift 2
+  iverilog -g2012 -Wall -o "$work/$name.vvp" "$root/tests/logic/$name.sv" "$root/rtl/sar_control.sv" \
+    "$root/rtl/clock_gate.sv" "${sources[@]}"
   vvp -n "$work/$name.vvp" > "$log"
   cat "$log" >&2
 
@@ -24,5 +28,5 @@ run_bench() {
   done
 }
 
-run_bench sar_control_tb failures
-run_bench reset_tb unknown_outputs unknown_registers
+run_bench sar_control_tb "$root/model/column_model.sv" failures
+run_bench reset_tb "" unknown_outputs unknown_registers

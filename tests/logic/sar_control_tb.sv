@@ -8,7 +8,7 @@ module sar_control_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       speed = 1'b0;
-  logic       dec = 1'b0;
+  logic       dec;
   logic       reset;
   logic       compute;
   logic [4:0] sel;
@@ -25,12 +25,43 @@ module sar_control_tb;
   int schedule[$];
   logic [4:0] held_code = 5'd0;
 
+  // the column's pins
+  logic [15:0] x = '0;
+  logic [15:0] wwl = '0;
+  logic        wdata = 1'b0;
+
   sar_control dut (.*);
 
-  always #(PERIOD / 2) clk = ~clk;
+  // the real-number model of the column, with every error term at zero
+  column_model column (
+    .vdd     (1.2),
+    .vss     (0.0),
+    .vref    (0.75),
+    .x       (x),
+    .wwl     (wwl),
+    .wdata   (wdata),
+    .reset   (reset),
+    .compute (compute),
+    .sel     (sel),
+    .cmpclk  (cmpclk),
+    .dec     (dec)
+  );
 
-  // comparator: the line is below its replica while the trial is at most the level
-  always @(posedge cmpclk) dec <= #20 (sel <= level);
+  // inputs with exactly n ones, from the bench's own fixed-seed generator
+  int seed = 7;
+
+  function automatic logic [15:0] inputs_for(int n);
+    logic [15:0] word;
+    int row;
+    word = '0;
+    while ($countones(word) < n) begin
+      row = $unsigned($random(seed)) % 16;
+      word[row] = 1'b1;
+    end
+    return word;
+  endfunction
+
+  always #(PERIOD / 2) clk = ~clk;
 
   function automatic logic [4:0] trial(int value, int step);
     logic [4:0] above;
@@ -66,6 +97,7 @@ module sar_control_tb;
         finished_level = level;
         conversions++;
         level = schedule.size() > 0 ? schedule.pop_front() : 0;
+        x = inputs_for(level);
       end
     end
   end
@@ -108,8 +140,16 @@ module sar_control_tb;
 
   initial begin
     level = 0;
+    x = inputs_for(level);
     for (int n = 1; n < LEVELS; n++) schedule.push_back(n);
     for (int n = 0; n < LEVELS; n++) schedule.push_back(n);
+
+    // every weight 1, written row by row during reset
+    wdata = 1'b1;
+    for (int row = 0; row < 16; row++) begin
+      #(PERIOD / 8) wwl[row] = 1'b1;
+      #(PERIOD / 8) wwl[row] = 1'b0;
+    end
 
     // release between edges, in the first reset cycle
     repeat (2) @(posedge clk);
@@ -134,7 +174,8 @@ module sar_control_tb;
     position = 0;
     finished_level = -1;
     held_code = 5'd0;
-    level = 21;
+    level = 13;
+    x = inputs_for(level);
     @(posedge clk) #(PERIOD / 4) rst_n = 1'b1;
 
     // one more conversion after the reset

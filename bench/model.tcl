@@ -1,0 +1,473 @@
+#!/usr/bin/env tclsh
+# usage: tclsh bench/model.tcl compare|budget
+#        tclsh bench/model.tcl records --params FILE --out FOLDER --count N
+# compare and budget run as command benches of signoff, in $SIGNOFF_DIR
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas margin.tcl]
+
+namespace eval model {
+    variable root $::root
+    variable times {}
+}
+
+proc model::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+        error "$name is not set; the bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+proc model::timed {part script} {
+    variable times
+    set start [clock milliseconds]
+    set result [uplevel 1 $script]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    lappend times $part $seconds
+    puts stderr [format "time: %s %.1f s" $part $seconds]
+    return $result
+}
+
+proc model::write_file {path text} {
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+}
+
+# ngspice's own start file: one thread, the kit's compact models, the project root for includes
+proc model::spiceinit {folder} {
+    variable root
+    set osdi [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    set lines [list "set num_threads=1" "set ng_nomodcheck" "set numdgt=10"]
+    foreach library {mosvar psp103 psp103_nqs r3_cmc} {
+        set path [file join $osdi $library.osdi]
+        if {![file exists $path]} {
+            error "compact model $path does not exist"
+        }
+        lappend lines "osdi $path"
+    }
+    lappend lines "setcs sourcepath = ( \$sourcepath '$root' )"
+    write_file [file join $folder .spiceinit] "[join $lines \n]\n"
+}
+
+# the cosimulated logic's include, with the compiled logic linked into the run folder
+proc model::logic_include {folder} {
+    variable root
+    set compiled [file join $root build logic sar_cosim.vvp]
+    if {![file exists $compiled]} {
+        error "$compiled does not exist (make logic)"
+    }
+    set link [file join $folder cosim.vvp]
+    file delete $link
+    file link -symbolic $link $compiled
+    set channel [open [file join $root bench sar_logic.inc]]
+    set text [read $channel]
+    close $channel
+    if {[string first {$ROOT/build/logic/sar_cosim.vvp} $text] < 0} {
+        error "bench/sar_logic.inc no longer names \$ROOT/build/logic/sar_cosim.vvp"
+    }
+    set text [string map [list {$ROOT/build/logic/sar_cosim.vvp} ./cosim.vvp] $text]
+    set path [file join $folder sar_logic.inc]
+    write_file $path $text
+    return $path
+}
+
+# one ngspice run of a deck made of the corner's header, the blocks and the bench's own files
+proc model::spice {name title includes} {
+    variable root
+    set folder [environment SIGNOFF_DIR]
+    set lines [list "$title" ".include [environment SIGNOFF_HEADER]" ".include [environment SIGNOFF_NETLIST]"]
+    foreach path $includes {
+        if {[file pathtype $path] ne "absolute"} {
+            set path [file join $root $path]
+        }
+        if {![file exists $path]} {
+            error "include $path does not exist"
+        }
+        lappend lines ".include $path"
+    }
+    lappend lines ".end"
+    set deck [file join $folder $name.sp]
+    write_file $deck "[join $lines \n]\n"
+
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice run $name failed, see $log: $message"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|timestep too small|simulation interrupted} $line]} {
+            error "ngspice run $name: $line (log $log)"
+        }
+    }
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s+=\s+(\S+)\s*$} $line -> key value] && [wave::number? $value]} {
+            dict set figures $key [wave::to_number $value]
+        }
+    }
+    return $figures
+}
+
+proc model::figure {figures name run} {
+    if {![dict exists $figures $name]} {
+        error "run $run printed no $name"
+    }
+    dict get $figures $name
+}
+
+# V(CL) - V(RL) before each clock rise of the line run's conversions
+proc model::line_terms {wave_path decisions_path} {
+    set wave [wave::read $wave_path]
+    set times [wave::times $wave]
+    set line [wave::column $wave cl]
+    set replica [wave::column $wave rl]
+    set residues [dict create]
+    foreach {number text} [wave::entries $decisions_path decisions] {
+        set entry [wave::fields $text]
+        if {[llength $entry] != 10} {
+            error "$decisions_path line $number: expected label n idle_rows d clocked and five times"
+        }
+        lassign $entry label n idle code clocked
+        set values {}
+        foreach time [lrange $entry 5 9] {
+            lappend values [expr {[wave::at $times $line $time] - [wave::at $times $replica $time]}]
+        }
+        dict set residues $label [list $n $idle $code $clocked $values [lrange $entry 5 9]]
+    }
+    foreach label {empty idle_rows unclocked active_rows dac} {
+        if {![dict exists $residues $label]} {
+            error "$decisions_path has no conversion $label"
+        }
+    }
+
+    # the dac's step over 16 codes is the lsb, and each term is the excess over D - n - 1/2
+    set empty [lindex [dict get $residues empty] 4]
+    set dac [lindex [dict get $residues dac] 4]
+    set lsb [expr {([lindex $dac 0] - [lindex $empty 0]) / 16.0}]
+    if {$lsb <= 0} {
+        error "the dac step gives no positive lsb ($lsb V)"
+    }
+    set excess [dict create]
+    dict for {label record} $residues {
+        lassign $record n idle code clocked values
+        dict set excess $label [expr {[lindex $values 0] / $lsb - ($code - $n - 0.5)}]
+    }
+    set unclocked [lindex [dict get $residues unclocked] 4]
+    set span [expr {[lindex [dict get $residues unclocked] 5 4] - [lindex [dict get $residues unclocked] 5 0]}]
+    set drift [expr {([lindex $unclocked 4] - [lindex $unclocked 0]) / $lsb}]
+    set clocked_drift [expr {([lindex $empty 4] - [lindex $empty 0]) / $lsb}]
+
+    set idle [lindex [dict get $residues idle_rows] 1]
+    set active [lindex [dict get $residues active_rows] 0]
+    return [dict create \
+        lsb_mv [expr {$lsb * 1e3}] \
+        injection_lsb [dict get $excess empty] \
+        idle_row_lsb [expr {([dict get $excess idle_rows] - [dict get $excess empty]) / $idle}] \
+        active_row_lsb [expr {([dict get $excess active_rows] - [dict get $excess empty]) / $active}] \
+        kickback_lsb [expr {($clocked_drift - $drift) / 4.0}] \
+        droop_lsb_per_us [expr {$drift / ($span * 1e6)}]]
+}
+
+# block runs at the corner, and the model's parameter file from them
+proc model::parameters {} {
+    set folder [environment SIGNOFF_DIR]
+    spiceinit $folder
+    set parameters [timed blocks_lines {
+        spice lines "model line terms, column driven by the bench" [list spice/stackcap_column.spice bench/model_lines.inc]
+        line_terms [file join $folder lines.txt] [file join $::model::root tests cases model_lines decisions.txt]
+    }]
+    set offset [timed blocks_offset {
+        spice offset "model comparator offset, bisection after a high decision" [list bench/model_offset.inc]
+    }]
+    if {[figure $offset polarity_ok offset] != 1} {
+        error "the comparator's polarity step failed in the offset run"
+    }
+    dict set parameters offset_mv [figure $offset offset_mv offset]
+    set noise [timed blocks_noise {
+        spice noise "model comparator noise, estimate from .noise" [list bench/comparator_noise.inc]
+    }]
+    dict set parameters noise_uv [figure $noise noise_uv noise]
+
+    set text {}
+    dict for {name value} $parameters {
+        append text "$name [format %.9g $value]\n"
+    }
+    write_file [file join $folder model_params.txt] $text
+    return [file join $folder model_params.txt]
+}
+
+proc model::compile {folder} {
+    variable root
+    set compiled [file join $folder column_model_tb.vvp]
+    exec iverilog -g2012 -Wall -o $compiled \
+        [file join $root model column_model_tb.sv] [file join $root model column_model.sv] \
+        [file join $root rtl sar_control.sv] >& [file join $folder iverilog.log]
+    set channel [open [file join $folder iverilog.log]]
+    set text [string trim [read $channel]]
+    close $channel
+    if {$text ne {}} {
+        error "iverilog warned: $text"
+    }
+    return $compiled
+}
+
+# one model run; each result is {n code last_trial line_lsb estimate}
+proc model::run_model {compiled params name arguments} {
+    set folder [file dirname $compiled]
+    set results [file join $folder $name.results]
+    set log [file join $folder $name.log]
+    if {[catch {exec vvp -n $compiled +model_params=$params +results=$results {*}$arguments >& $log} message]} {
+        error "model run $name failed, see $log: $message"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set taken [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|fatal|warning} $line]} {
+            error "model run $name: $line"
+        }
+        if {[regexp {^column_model: (\w+) = (\S+)$} $line -> key value]} {
+            dict set taken $key $value
+        }
+    }
+    set rows {}
+    set channel [open $results]
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] eq {}} continue
+        set fields [wave::fields $line]
+        if {[llength $fields] != 5} {
+            error "$results: unreadable line $line"
+        }
+        lappend rows $fields
+    }
+    close $channel
+    return [list $taken $rows]
+}
+
+# every parameter written must come back from the model as taken
+proc model::check_taken {params taken} {
+    set channel [open $params]
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] eq {}} continue
+        lassign [wave::fields $line] name value
+        if {![dict exists $taken $name]} {
+            error "the model did not take $name"
+        }
+        puts "$name = [wave::plain [wave::to_number [dict get $taken $name]]]"
+    }
+    close $channel
+}
+
+proc model::levels {path} {
+    set levels {}
+    foreach entry [code_error::levels $path 0] {
+        lappend levels [lindex $entry 0]
+    }
+    return $levels
+}
+
+# transistor conversions: code and V(CL) - V(RL) in lsb at the last decision, one pair a conversion
+proc model::column_run {name title include levels_path} {
+    set folder [environment SIGNOFF_DIR]
+    spice $name $title [list spice/stackcap_column.spice [logic_include $folder] $include]
+    file rename -force [file join $folder column.txt] [file join $folder $name.txt]
+    set wave [wave::read [file join $folder $name.txt]]
+    set threshold [expr {[environment SIGNOFF_VDD] / 2.0}]
+    set codes [code_error::conversions $wave $threshold]
+    set conversions [margin::decisions $wave $threshold]
+    set levels [levels $levels_path]
+    if {[llength $codes] != [llength $levels] || [llength $conversions] != [llength $levels]} {
+        error "$name: [llength $codes] codes for [llength $levels] levels"
+    }
+    set rows {}
+    foreach code $codes found $conversions level $levels {
+        if {[llength $found] != 5} {
+            error "$name: a conversion of level $level has [llength $found] decisions"
+        }
+        set lsb [margin::slope $found]
+        if {$lsb eq {} || $lsb <= 0} {
+            error "$name: no positive lsb in the conversion of level $level"
+        }
+        lappend rows [list $level $code [expr {[lindex $found end 2] / $lsb}]]
+    }
+    return $rows
+}
+
+proc model::compare {model column name} {
+    if {[llength $model] != [llength $column]} {
+        error "$name: [llength $model] model conversions against [llength $column] on transistors"
+    }
+    set worst 0.0
+    foreach modelled $model simulated $column {
+        lassign $modelled n code trial line
+        lassign $simulated level column_code residue
+        if {$n != $level} {
+            error "$name: the model converted n = $n where the column converted n = $level"
+        }
+        set difference [expr {max(abs($line - $residue), abs($code - $column_code))}]
+        set worst [expr {max($worst, $difference)}]
+    }
+    return $worst
+}
+
+proc model::code_error {rows} {
+    set worst 0
+    foreach row $rows {
+        lassign $row n code
+        set worst [expr {max($worst, abs($code - $n))}]
+    }
+    return $worst
+}
+
+# signal: variance of n over the vectors; noise: mean square of the estimate of n at the last decision less n
+proc model::snr_db {rows} {
+    set count [llength $rows]
+    set sum 0.0
+    set square 0.0
+    set error 0.0
+    foreach row $rows {
+        lassign $row n code trial line estimate
+        set sum [expr {$sum + $n}]
+        set square [expr {$square + $n * $n}]
+        set error [expr {$error + ($estimate - $n) ** 2}]
+    }
+    set variance [expr {$square / $count - ($sum / $count) ** 2}]
+    if {$error == 0} {
+        error "the model's estimate has no error at all, so the snr is unbounded"
+    }
+    expr {10 * log10($variance / ($error / $count))}
+}
+
+proc model::main {arguments} {
+    variable root
+    set mode [lindex $arguments 0]
+    switch -- $mode {
+        compare {
+            set params [parameters]
+            set folder [environment SIGNOFF_DIR]
+            set compiled [compile $folder]
+            set cases [file join $root tests cases]
+            lassign [timed model {
+                set fast [run_model $compiled $params fast \
+                    [list +vectors=[file join $cases model_500k vectors.txt] +speed=0]]
+                set slow [run_model $compiled $params slow \
+                    [list +vectors=[file join $cases conversion_50k vectors.txt] +speed=1]]
+                set random [run_model $compiled $params random [list +random=10000 +vector_seed=7421]]
+                list $fast $slow $random
+            }] fast slow random
+            check_taken $params [lindex $fast 0]
+
+            set column_fast [timed column_500k {
+                column_run column_500k "model against transistors, 500 kS/s" bench/model_500k.inc \
+                    [file join $cases model_500k levels.txt]
+            }]
+            set column_slow [timed column_50k {
+                column_run column_50k "model against transistors, 50 kS/s" bench/model_50k.inc \
+                    [file join $cases conversion_50k levels.txt]
+            }]
+            set fast_difference [compare [lindex $fast 1] $column_fast 500k]
+            set slow_difference [compare [lindex $slow 1] $column_slow 50k]
+            puts "code_error_diff_lsb = [wave::plain [expr {max($fast_difference, $slow_difference)}]]"
+            puts "code_error_diff_500k_lsb = [wave::plain $fast_difference]"
+            puts "code_error_diff_50k_lsb = [wave::plain $slow_difference]"
+            puts "column_code_error_500k_lsb = [code_error $column_fast]"
+            puts "column_code_error_50k_lsb = [code_error $column_slow]"
+            puts "model_code_error_lsb = [code_error [concat [lindex $fast 1] [lindex $slow 1]]]"
+            puts "snr_db = [wave::plain [snr_db [lindex $random 1]]]"
+            puts "random_code_error_lsb = [code_error [lindex $random 1]]"
+        }
+        budget {
+            set params [parameters]
+            set folder [environment SIGNOFF_DIR]
+            set compiled [compile $folder]
+            set levels [timed model {
+                run_model $compiled $params levels \
+                    [list +vectors=[file join $root tests cases model_500k vectors.txt] +speed=0]
+            }]
+            check_taken $params [lindex $levels 0]
+            puts "code_error_lsb = [code_error [lindex $levels 1]]"
+        }
+        records {
+            records [lrange $arguments 1 end]
+        }
+        default {
+            error "usage: tclsh bench/model.tcl compare|budget|records ..."
+        }
+    }
+}
+
+# transfer curve and code histogram over fixed-seed random vectors
+proc model::records {arguments} {
+    foreach {name value} $arguments {
+        switch -- $name {
+            --params { set params $value }
+            --out    { set out $value }
+            --count  { set count $value }
+            default  { error "unknown option $name" }
+        }
+    }
+    foreach name {params out count} {
+        if {![info exists $name]} {
+            error "records needs --$name"
+        }
+    }
+    if {![file exists $params]} {
+        error "parameter file $params does not exist"
+    }
+    file mkdir $out
+    file copy -force $params [file join $out model_params.txt]
+    set compiled [compile $out]
+    set rows [lindex [timed model {
+        run_model $compiled [file join $out model_params.txt] records \
+            [list +random=$count +vector_seed=7422 +uniform_levels]
+    }] 1]
+
+    for {set n 0} {$n <= 16} {incr n} {
+        set sum($n) 0.0
+        set square($n) 0.0
+        set seen($n) 0
+    }
+    for {set code 0} {$code <= 31} {incr code} {
+        set histogram($code) 0
+    }
+    foreach row $rows {
+        lassign $row n code
+        set sum($n) [expr {$sum($n) + $code}]
+        set square($n) [expr {$square($n) + $code * $code}]
+        incr seen($n)
+        incr histogram($code)
+    }
+    set text "n conversions mean_code rms_error\n"
+    for {set n 0} {$n <= 16} {incr n} {
+        if {$seen($n) == 0} {
+            append text [format "%d 0 - -\n" $n]
+            continue
+        }
+        set mean [expr {$sum($n) / $seen($n)}]
+        set rms [expr {sqrt(($square($n) - 2 * $n * $sum($n)) / $seen($n) + $n * $n)}]
+        append text [format "%d %d %.4f %.4f\n" $n $seen($n) $mean $rms]
+    }
+    write_file [file join $out transfer.txt] $text
+    set text "code conversions\n"
+    for {set code 0} {$code <= 31} {incr code} {
+        if {$histogram($code) > 0} {
+            append text [format "%d %d\n" $code $histogram($code)]
+        }
+    }
+    write_file [file join $out histogram.txt] $text
+    puts "conversions = [llength $rows]"
+    puts "code_error_lsb = [code_error $rows]"
+}
+
+if {[catch {model::main $argv} message]} {
+    puts stderr "model: $message"
+    exit 1
+}

@@ -58,6 +58,7 @@ The project needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Ver
 | spice/ | one block a file, hand-written, except cap_array.spice and stackcap_column.spice, which spice/write_netlists.tcl types out |
 | layout/ | cap_array.py, which draws the unit array from the kit's PCells, the plot of it, and rules.py, which measures LU.b and the wide-line spacing on the drawn array |
 | rtl/ | sar_control.sv, its clock gate and the cosimulation wrapper |
+| model/ | column_model.sv, the real-number model of the column, and the testbench that runs it under sar_control over given or random vectors (bench/model.tcl drives both model benches) |
 | flow/ | the stock OpenROAD flow's configuration and constraints for sar_control, and run_flow.tcl, which runs it and reports routing, slack and power |
 | bench/ | plain ngspice decks, one a bench, and the shared harness |
 | meas/ | the code-error, margin, droop, read-back and array-capacitance measurements in Tcl |
