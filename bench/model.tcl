@@ -208,7 +208,7 @@ proc model::compile {folder} {
     set compiled [file join $folder column_model_tb.vvp]
     exec iverilog -g2012 -Wall -o $compiled \
         [file join $root model column_model_tb.sv] [file join $root model column_model.sv] \
-        [file join $root rtl sar_control.sv] >& [file join $folder iverilog.log]
+        [file join $root rtl sar_control.sv] [file join $root rtl clock_gate.sv] >& [file join $folder iverilog.log]
     set channel [open [file join $folder iverilog.log]]
     set text [string trim [read $channel]]
     close $channel

@@ -263,7 +263,7 @@ In ``make mismatch`` (run of 2026-12-25, trapezoidal rule, write pins buffered) 
 
 Cause: not found. Every stop so far came while a regenerative stage switched (the comparator's latch, a kit buffer's first inverter), and any change of the deck moves it, so one rerun that passes shows little. A retry inside the deck is not possible: after ``reset`` and a second ``run`` the cosimulated logic stayed dead.
 
-Fix: KLU, which ran the tt deck through with residues at every CMPCLK rise within 0.006 mV of Sparse 1.3's, in 4.2 minutes against 4.5 (next entry).
+Fix: KLU, which ran the tt deck through with residues at every CMPCLK rise within 0.006 mV of Sparse 1.3's, in 4.2 minutes against 4.5 (next entry). It did not make the stops rarer: under gear with KLU two of the 20 runs of the 500 kS/s mismatch sweep stopped again (tt sample 5 at 29.5 us, ss_cold sample 9 at 63.3 us, run of 2026-12-25), so the stops stand in signoff/pending.
 
 Ringing under the trapezoidal rule
 ----------------------------------
