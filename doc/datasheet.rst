@@ -242,6 +242,32 @@ Power is VDD times the mean current from VDD and from the supplies of the kit bu
 
    Code against popcount at 500 kS/s, every corner, extracted array (bench conversion_500k in the CI run of 2026-12-25 at commit a058f80, drawn by tools/plot_datasheet.py; points of the corners are spread sideways to be seen).
 
+SAR logic
+~~~~~~~~~
+
+sar_control goes through the kit's stock OpenROAD flow (flow/run_flow.tcl, the bench flow), constrained at the 8 MHz clock of the 1 MS/s case with a 5 % derate and timed at the slow and fast Liberty corners, each loaded alone. The comparator clock gate is the kit's sg13g2_lgcp_1. The logic's power comes from the flow and is kept apart from the column's analog power.
+
+.. list-table:: SAR logic through the stock flow (bench flow, CI run of 2026-12-25 at commit bae91fd)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Routing violations
+     - 0
+     - 0
+   * - Worst slack, slow corner (1.08 V, 125 C)
+     - 0.373 ns
+     - at least 0
+   * - Worst slack, fast corner (1.32 V, -40 C)
+     - 0.129 ns
+     - at least 0
+   * - Logic power at 4 MHz, typical (1.2 V, 25 C), DEC toggling in 0.3 of the cycles
+     - 9.84 uW
+     - none
+
+The worst slack at both corners is hold, on the code register's path back to its own input while it holds the code. The self-checking logic bench (tests/logic/sar_control_tb.sv) runs sar_control around the real-number model with every error term at zero over 35 conversions, and the reset test looks at the outputs and the state registers of three copies started with every input at 0, 1 and x.
+
 Model
 ~~~~~
 
@@ -429,9 +455,9 @@ CI time
 
 Each whole-column bench gives ``.tran`` its maximum step (10 ns; 40 ns at 50 kS/s, where 72 of every 80 cycles are idle), runs the conversion and memory benches under gear at ``reltol=1e-3`` with the KLU solver (with Sparse 1.3 some runs flipped bitcells or stopped, and the trapezoidal rule rang, doc/failures.rst), and simulates every level once from fixed-seed patterns plus the all-ones and history cases, 28 conversions at 500 kS/s and 1 MS/s. The comparator's offset is one bisection of 11 decisions after a polarity step. In four conversions at tt, before the array was drawn, the maximum step of 10 ns took 165 s against 190 s without it, with the same codes and a power of 0.50697 uW against 0.50653 uW; ``reltol=1e-3`` then took 90 s against 165 s at 1e-4, with a smallest margin of 0.39765 LSB against 0.39750 LSB and a power of 0.50549 uW against 0.50697 uW.
 
-The table gives the time of each run in the CI run of 2026-12-25 at commit a058f80, read from the run folders by tools/bench_times.tcl, which ``make signoff`` prints last. Each bench's ``minutes`` in signoff/column.toml is at least twice its longest time here.
+The table gives the time of each run in the CI run of 2026-12-25 at commit bae91fd, read from the run folders by tools/bench_times.tcl, which ``make signoff`` prints last. Each bench's ``minutes`` in signoff/column.toml is at least twice its longest time here.
 
-.. list-table:: Time of each run, CI run of 2026-12-25 at commit a058f80 (minutes of one core)
+.. list-table:: Time of each run, CI run of 2026-12-25 at commit bae91fd (minutes of one core)
    :header-rows: 1
 
    * - Run
@@ -453,7 +479,7 @@ The table gives the time of each run in the CI run of 2026-12-25 at commit a058f
    * - column
      - comparator_line
      - fs_hot
-     - 3.7
+     - 3.6
    * - column
      - comparator_line
      - ss_cold
@@ -461,11 +487,11 @@ The table gives the time of each run in the CI run of 2026-12-25 at commit a058f
    * - column
      - comparator_offset
      - tt
-     - 12.6
+     - 12.2
    * - column
      - comparator_timing
      - ff_hot
-     - 0.4
+     - 0.3
    * - column
      - comparator_timing
      - fs_hot
@@ -481,11 +507,11 @@ The table gives the time of each run in the CI run of 2026-12-25 at commit a058f
    * - column
      - comparator_timing
      - tt
-     - 0.4
+     - 0.3
    * - column
      - conversion_1m
      - ff_hot
-     - 8.3
+     - 8.2
    * - column
      - conversion_1m
      - fs_hot
@@ -493,35 +519,35 @@ The table gives the time of each run in the CI run of 2026-12-25 at commit a058f
    * - column
      - conversion_1m
      - sf_cold
+     - 7.7
+   * - column
+     - conversion_1m
+     - ss_cold
      - 7.8
    * - column
      - conversion_1m
-     - ss_cold
-     - 8.0
-   * - column
-     - conversion_1m
      - tt
-     - 8.2
+     - 7.8
    * - column
      - conversion_500k
      - ff_hot
-     - 8.6
+     - 8.2
    * - column
      - conversion_500k
      - fs_hot
-     - 8.0
+     - 7.8
    * - column
      - conversion_500k
      - sf_cold
-     - 8.5
+     - 8.3
    * - column
      - conversion_500k
      - ss_cold
-     - 7.9
+     - 8.0
    * - column
      - conversion_500k
      - tt
-     - 8.1
+     - 7.9
    * - column
      - conversion_50k
      - ff_hot
@@ -529,15 +555,19 @@ The table gives the time of each run in the CI run of 2026-12-25 at commit a058f
    * - column
      - conversion_50k
      - ss_cold
-     - 10.6
+     - 10.3
    * - column
      - conversion_50k
      - tt
-     - 10.5
+     - 10.4
    * - column
      - droop
      - ff_hot
-     - 3.7
+     - 3.6
+   * - column
+     - flow
+     - tt
+     - 1.1
    * - column
      - logic
      - tt
@@ -545,11 +575,11 @@ The table gives the time of each run in the CI run of 2026-12-25 at commit a058f
    * - column
      - memory
      - ff_hot
-     - 4.2
+     - 4.3
    * - column
      - memory
      - fs_hot
-     - 4.1
+     - 4.2
    * - column
      - memory
      - sf_cold
@@ -557,21 +587,37 @@ The table gives the time of each run in the CI run of 2026-12-25 at commit a058f
    * - column
      - memory
      - ss_cold
-     - 4.0
+     - 4.1
    * - column
      - memory
      - tt
-     - 4.2
+     - 4.3
+   * - column
+     - model
+     - tt
+     - 28.2
+   * - column
+     - model_budget
+     - tt
+     - 1.0
+   * - fault comparator_half_width
+     - model_budget
+     - tt
+     - 1.0
+   * - fault hold_flag_without_reset
+     - logic
+     - tt
+     - 0.0
    * - fault reset_gate_to_vref
      - droop
      - ff_hot
-     - 3.8
+     - 3.2
    * - fault trial_bit_kept
      - logic
      - tt
      - 0.0
 
-``make check`` ran for 25 minutes on 8 cores and ended with SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the column, exit 0, with 163 CPU-minutes added up from the runs, within the budget of 180. Earlier clean-clone runs of 2026-12-25 took 194 and 154 CPU-minutes for one design, so the same runs vary by about a quarter with the load of the machine. On two cores the runs would take at least 82 minutes if they packed evenly, within CI's 120.
+``make check`` ran for 32 minutes on 8 cores and ended with SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the column, exit 0, with 191 CPU-minutes added up from the runs, over the budget of 180. The model bench alone took 28 minutes, of which its two whole-column runs are most (4.5 and 11 minutes on a quiet machine); a copy of its 500 kS/s deck ran beside it for its last 4 minutes. The run before it, at commit a058f80 without the model and the flow, took 163 CPU-minutes in 25 minutes, and earlier runs of one design took 194 and 154, so the same runs vary by about a quarter with the load of the machine. On two cores the runs of the last CI would take at least 96 minutes if they packed evenly, within CI's 120.
 
 The conversion benches contain:
 

@@ -279,6 +279,8 @@ Weights lost in the model bench's 500 kS/s case
 
 The bench model simulates the whole column at 500 kS/s with every weight written to 1 in the first 2 us and one conversion a level. In its first run (``signoff sim`` at tt, 2026-12-25, gear with KLU) the first thirteen conversions came out right and the last four (levels 13, 14, 1 and 15, from about 29 us on) came out 0, with no write after the first 2 us. The stimulus holds the right X words at every one of those conversions (checked from its PWL sources), so the lines carried the charge of no row at all.
 
-Cause: not found. It looks like the bitcell flips of the entries above, in which every cell changed state in one time step during a decision, but the bitcells were not probed in this run.
+The next CI run (commit bae91fd) lost the same four conversions. A copy of its deck with every bitcell's q probed, cut at 29.6 us, showed all sixteen bitcells changing state in one time step at 28.0096 us, 9.6 ns after a CMPCLK rise, while the comparator's latch regenerated.
+
+Cause: the simulator, as in the entry on bitcells flipped in one time step under gear with Sparse 1.3: KLU does not prevent it. Which of the solver's steps goes wrong is still not traced.
 
 Fix: none yet. model_agreement stands in signoff/pending with this figure (15 LSB at 500 kS/s, 0.024 LSB at 50 kS/s).

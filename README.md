@@ -18,7 +18,7 @@ A conversion takes eight cycles of the 4 MHz clock (reset, compute, share, five 
 
 ## Results
 
-Each figure names its run and where it comes from: the extracted array (the whole-column benches simulate the extracted netlist of the drawn unit array, with every other block from its schematic), the schematic, or the logic in Icarus. "CI" is the clean-clone run of `.ci/run` of 2026-12-25 at commit a058f80 (`signoff run` on signoff/column.toml and signoff/cap_array.toml).
+Each figure names its run and where it comes from: the extracted array (the whole-column benches simulate the extracted netlist of the drawn unit array, with every other block from its schematic), the schematic, or the logic in Icarus. "CI" is the clean-clone run of `.ci/run` of 2026-12-25 at commit bae91fd (`signoff run` on signoff/column.toml and signoff/cap_array.toml), whose conversion and memory figures equal, to every printed digit, those of the run before it at a058f80 that the datasheet tables.
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
@@ -32,9 +32,12 @@ Each figure names its run and where it comes from: the extracted array (the whol
 | Analog power, 50 kS/s | 0.2 uW | 0.106 uW (column 0.066, pin buffers 0.040) | tt | extracted array | CI |
 | Drawn array: DRC, LVS, C(RL) against C(CL) | 0, match, 2 % | 0, match, -0.087 % | tt, ss_cold, ff_hot | layout and its extraction | CI |
 | Logic bench and reset test | 0 | 0 failures, 0 unknown outputs | none (Icarus) | logic | CI |
-| Model against transistors | 0.5 LSB | not built | | | signoff/pending |
+| SAR logic through the stock flow: routing violations, worst slack slow and fast | 0, 0 ns, 0 ns | 0, 0.373 ns, 0.129 ns (logic power 9.84 uW at 4 MHz) | slow and fast Liberty | the flow | CI |
+| Model against transistors, largest difference per level | 0.5 LSB | 0.024 LSB at 50 kS/s; 15 LSB at 500 kS/s, where the simulator flipped every bitcell in one time step (not met, signoff/pending) | tt | model and extracted array | CI |
+| Model code error, 17 levels, parameters from the block runs | 0 LSB | 0 LSB (1 LSB with the planted half-width comparator device) | tt | model | CI |
+| Dot-product SNR, 10,000 random vectors (stretch) | | 35.8 dB | tt | model | CI |
 
-The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. The datasheet gives every figure at every corner, the error budget, the corners where the specification's ranges cross and the mismatch runs, each with its run. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. That run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the column, exit 0: what fails is the model and the flow, which are not built yet.
+The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. The datasheet gives every figure at every corner, the error budget, the corners where the specification's ranges cross and the mismatch runs, each with its run. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. That run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the column, exit 0: the one row that fails is the model's agreement at 500 kS/s.
 
 ## Use
 
@@ -45,7 +48,7 @@ On a fresh machine, from the project's root:
 | `make sweep` | the main job: one transistor-level conversion sweep of the whole column at tt, printing code against popcount for every conversion |
 | `make check` | the tests (`make test`), then `signoff run` on each configuration in signoff/, then the pending list |
 
-`.ci/run` installs what the project uses from the distribution (and KLayout's Python module if python3 lacks it) and calls `make check`, which took 25 minutes on 8 cores in that run (163 CPU-minutes added up from the benches; doc/datasheet.rst tables each bench). To run one bench at one corner on one core while working: `signoff sim signoff/column.toml conversion_500k --corner tt -j 1`. `make netlists` and `make cases` remake the generated netlists and bench stimuli, which are committed. `make layout` draws the unit array into build/layout/cap_array.gds and `make doc/plots/cap_array.png` its picture. Outside CI, `make crossings` (about 58 CPU-minutes) runs each block's shortest bench where the specification's ranges cross, and `make mismatch` (about 370 CPU-minutes) the fixed-seed mismatch samples of the level sweep and the memory read; doc/datasheet.rst records both. `make leakage` runs the off-current bench of doc/failures.rst at ff_hot, tt and ss_cold. `python3 tools/plot_datasheet.py build/signoff/column` draws the datasheet's plot from a finished `signoff run` and needs matplotlib.
+`.ci/run` installs what the project uses from the distribution (and KLayout's Python module if python3 lacks it) and calls `make check`, which took 32 minutes on 8 cores in that run (191 CPU-minutes added up from the benches, over the budget of 180; doc/datasheet.rst tables each bench). To run one bench at one corner on one core while working: `signoff sim signoff/column.toml conversion_500k --corner tt -j 1`. `make netlists` and `make cases` remake the generated netlists and bench stimuli, which are committed. `make layout` draws the unit array into build/layout/cap_array.gds and `make doc/plots/cap_array.png` its picture. Outside CI, `make crossings` (about 58 CPU-minutes) runs each block's shortest bench where the specification's ranges cross, and `make mismatch` (about 370 CPU-minutes) the fixed-seed mismatch samples of the level sweep and the memory read; doc/datasheet.rst records both. `make leakage` runs the off-current bench of doc/failures.rst at ff_hot, tt and ss_cold. `python3 tools/plot_datasheet.py build/signoff/column` draws the datasheet's plot from a finished `signoff run` and needs matplotlib.
 
 ## Tools
 
