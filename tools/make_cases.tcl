@@ -131,6 +131,18 @@ proc schedule_inputs {time word} {
 }
 
 # the x inputs and the write pins of the converting benches reach the column through the harness's buffers
+# inputs, compute, reset release and the dac code of one conversion that starts computing at compute
+proc schedule_compute {compute period inputs code} {
+    schedule_inputs [expr {$compute - 4 * $period}] $inputs
+    wave_set compute $compute [level 1]
+    wave_set reset [expr {$compute + $period}] [level 0]
+    wave_set compute [expr {$compute + 1.5 * $period}] [level 0]
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        wave_set sel$bit [expr {$compute + 1.25 * $period}] [level [expr {($code >> $bit) & 1}]]
+        wave_set sel$bit [expr {$compute + 7 * $period}] [level 0]
+    }
+}
+
 proc write_stimulus {name notes {signals {rst_n speed wdata}} {buffered 1}} {
     global cases rows wave
     set folder [file join $cases $name]
@@ -361,14 +373,7 @@ proc droop_bench {name period} {
             schedule_write [expr {$compute - 18 * $period}] $word
             set weights $word
         }
-        schedule_inputs [expr {$compute - 4 * $period}] $inputs
-        wave_set compute $compute [level 1]
-        wave_set reset [expr {$compute + $period}] [level 0]
-        wave_set compute [expr {$compute + 1.5 * $period}] [level 0]
-        for {set bit 4} {$bit >= 0} {incr bit -1} {
-            wave_set sel$bit [expr {$compute + 1.25 * $period}] [level [expr {($code >> $bit) & 1}]]
-            wave_set sel$bit [expr {$compute + 7 * $period}] [level 0]
-        }
+        schedule_compute $compute $period $inputs $code
         for {set cycle 2} {$cycle <= 6} {incr cycle} {
             wave_set cmpclk [expr {$compute + ($cycle + 0.5) * $period}] [level 1]
             wave_set cmpclk [expr {$compute + ($cycle + 1) * $period}] [level 0]
@@ -430,14 +435,7 @@ proc model_lines_bench {name period} {
     }
     set decisions {}
     foreach {inputs code clocked label} $plan {
-        schedule_inputs [expr {$compute - 4 * $period}] $inputs
-        wave_set compute $compute [level 1]
-        wave_set reset [expr {$compute + $period}] [level 0]
-        wave_set compute [expr {$compute + 1.5 * $period}] [level 0]
-        for {set bit 4} {$bit >= 0} {incr bit -1} {
-            wave_set sel$bit [expr {$compute + 1.25 * $period}] [level [expr {($code >> $bit) & 1}]]
-            wave_set sel$bit [expr {$compute + 7 * $period}] [level 0]
-        }
+        schedule_compute $compute $period $inputs $code
         set times {}
         for {set cycle 2} {$cycle <= 6} {incr cycle} {
             set rise [expr {$compute + ($cycle + 0.5) * $period}]
