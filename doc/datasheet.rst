@@ -446,7 +446,7 @@ Mismatch
      - 0.440 to 0.472 LSB (nominal 0.464)
      - sample 11, "Timestep too small"
 
-Read-back holds while the comparator's offset stays within the residue that a one-hot read leaves it, the smallest margin on the lines: 0.44 to 0.47 LSB over the samples, 5.7 to 6.1 mV at tt. In samples 25, 29 and 30 the comparator decided against a residue of that size, so its offset there was beyond about 5.9 mV; comparator_offset's 30 samples give a sigma of 2.12 mV and none beyond 4.63 mV, so the column's comparator showed a larger offset than that bench predicts, which is not explained yet. A one-hot read that misses by one count stays within the code-error limit of 1 LSB, and memory_readback is judged without mismatch. Both findings and the stopped runs stand in doc/failures.rst and signoff/pending.
+Read-back holds while the comparator's offset stays within the residue that a one-hot read leaves it, the smallest margin on the lines: 0.44 to 0.47 LSB over the samples, 5.7 to 6.1 mV at tt. In samples 25, 29 and 30 the comparator decided against a residue of that size, so its offset there was beyond about 5.9 mV; comparator_offset's 30 samples give a sigma of 2.12 mV and none beyond 4.63 mV, so either the column's comparator showed a larger offset than that bench predicts, or those runs flipped bitcells as the simulator was later seen to do (doc/failures.rst); the bitcells were not probed, so which it was is open. A one-hot read that misses by one count stays within the code-error limit of 1 LSB, and memory_readback is judged without mismatch. Both findings and the stopped runs stand in doc/failures.rst and signoff/pending.
 
 The 500 kS/s samples were run again on 2026-12-25 with the present benches (gear with KLU, write pins behind kit buffers, decoupling on VDD, the latch cleared by RESET; ``signoff sim signoff/column.toml conversion_500k --corner tt,ss_cold --samples 10 -j 3``; the logic's clock gate was changed to the kit's cell while the run went on, with its function unchanged). Eighteen of the 20 samples converted every level exactly, with smallest margins on the lines of 0.424 to 0.460 LSB at tt and 0.422 to 0.463 LSB at ss_cold. tt sample 5 stopped at 29.5 us and ss_cold sample 9 at 63.3 us with "Timestep too small". The memory samples were not run again.
 
