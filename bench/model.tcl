@@ -34,20 +34,14 @@ proc model::write_file {path text} {
     close $out
 }
 
-# ngspice's own start file: one thread, the kit's compact models, the project root for includes
+# ngspice's start file is the one that signoff writes for its own runs (one thread, the kit's compact
+# models, the project's root for includes), in the spice folder beside the run's spec folder
 proc model::spiceinit {folder} {
-    variable root
-    set osdi [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
-    set lines [list "set num_threads=1" "set ng_nomodcheck" "set numdgt=10"]
-    foreach library {mosvar psp103 psp103_nqs r3_cmc} {
-        set path [file join $osdi $library.osdi]
-        if {![file exists $path]} {
-            error "compact model $path does not exist"
-        }
-        lappend lines "osdi $path"
+    set spice [file normalize [file join $folder .. .. .. spice]]
+    if {![file exists [file join $spice .spiceinit]]} {
+        error "signoff's start file [file join $spice .spiceinit] does not exist"
     }
-    lappend lines "setcs sourcepath = ( \$sourcepath '$root' )"
-    write_file [file join $folder .spiceinit] "[join $lines \n]\n"
+    set ::env(SPICE_USERINIT_DIR) $spice
 }
 
 # the cosimulated logic's include, with the compiled logic linked into the run folder
@@ -206,9 +200,17 @@ proc model::parameters {} {
 proc model::compile {folder} {
     variable root
     set compiled [file join $folder column_model_tb.vvp]
+    # the logic's sources, one path a line from the project's root
+    set channel [open [file join $root rtl logic.f]]
+    set paths [split [string trim [read $channel]] \n]
+    close $channel
+    set logic {}
+    foreach path $paths {
+        lappend logic [file join $root $path]
+    }
     exec iverilog -g2012 -Wall -o $compiled \
         [file join $root model column_model_tb.sv] [file join $root model column_model.sv] \
-        [file join $root rtl sar_control.sv] [file join $root rtl clock_gate.sv] >& [file join $folder iverilog.log]
+        {*}$logic >& [file join $folder iverilog.log]
     set channel [open [file join $folder iverilog.log]]
     set text [string trim [read $channel]]
     close $channel

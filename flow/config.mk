@@ -5,7 +5,8 @@ export PLATFORM = ihp-sg13g2
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sar_control.sv $(PROJECT_ROOT)/rtl/clock_gate.sv
+# the logic's sources, one path a line from the project's root
+export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/,$(shell cat $(PROJECT_ROOT)/rtl/logic.f))
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -5,14 +5,20 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$root/build/logic/tests
 mkdir -p "$work"
 
+# the logic's sources, one path a line from the project's root
+logic=()
+while read -r path; do
+  logic+=("$root/$path")
+done < "$root/rtl/logic.f"
+
 # name, the bench's own sources beside the logic, then its figures
 run_bench() {
   local name=$1 log=$work/$1.log
   local -a sources
   read -r -a sources <<< "$2"
   shift 2
-  iverilog -g2012 -Wall -o "$work/$name.vvp" "$root/tests/logic/$name.sv" "$root/rtl/sar_control.sv" \
-    "$root/rtl/clock_gate.sv" "${sources[@]}"
+  iverilog -g2012 -Wall -o "$work/$name.vvp" "$root/tests/logic/$name.sv" "${logic[@]}" \
+    "${sources[@]}"
   vvp -n "$work/$name.vvp" > "$log"
   cat "$log" >&2
 

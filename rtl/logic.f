@@ -1,0 +1,2 @@
+rtl/sar_control.sv
+rtl/clock_gate.sv

@@ -56,7 +56,7 @@ ngspice runs the logic through d_cosim with Icarus (simulation="ivlng"). Verilat
 | 5 to 1 | code[4] to code[0] |
 | 0 | valid |
 
-`make logic` compiles rtl/sar_cosim.sv, rtl/sar_control.sv and rtl/clock_gate.sv into build/logic/sar_cosim.vvp with the iverilog on the path (or IVERILOG). It must be the Icarus release of ngspice's libvvp (13.0 here), because libvvp refuses a file compiled by another release. The Icarus 12.0 in /usr/bin is one such. The subcircuit sar_logic in bench/sar_logic.inc loads that file and has the ports
+rtl/logic.f lists the logic's sources, one path a line from the project's root; `make logic`, the logic benches (tests/logic/run.sh), the model benches (bench/model.tcl) and the flow (flow/config.mk) all read it. `make logic` compiles rtl/sar_cosim.sv and the sources of rtl/logic.f (rtl/sar_control.sv and rtl/clock_gate.sv) into build/logic/sar_cosim.vvp with the iverilog on the path (or IVERILOG). It must be the Icarus release of ngspice's libvvp (13.0 here), because libvvp refuses a file compiled by another release. The Icarus 12.0 in /usr/bin is one such. The subcircuit sar_logic in bench/sar_logic.inc loads that file and has the ports
 
     sar_logic CLK RST_N SPEED DEC RESET COMPUTE SEL4 SEL3 SEL2 SEL1 SEL0 CMPCLK CODE4 CODE3 CODE2 CODE1 CODE0 VALID VDD VSS
 
