@@ -6,21 +6,34 @@ proc fail {message} {
     exit 1
 }
 
-# a run starts when signoff writes its deck and ends with its last log line
+# the time of a file or of a link itself, not of the file that a link names: a run folder links the
+# compiled logic, which was written before the run began
+proc written {path} {
+    file lstat $path status
+    return $status(mtime)
+}
+
+# a run starts when signoff writes its deck (a command bench has none: its first file) and ends
+# with its last file
 proc run_seconds {folder} {
-    set files [glob -nocomplain -types f -directory $folder *]
+    set files [glob -nocomplain -directory $folder *]
     if {[llength $files] == 0} {
         fail "run folder $folder is empty"
     }
     set deck [file join $folder run.sp]
-    if {![file exists $deck]} {
-        set deck [lindex [lsort -command {apply {{a b} {expr {[file mtime $a] - [file mtime $b]}}}} $files] 0]
+    if {[file exists $deck]} {
+        set start [written $deck]
+    } else {
+        set start [written [lindex $files 0]]
+        foreach path $files {
+            set start [expr {min($start, [written $path])}]
+        }
     }
     set end 0
     foreach path $files {
-        set end [expr {max($end, [file mtime $path])}]
+        set end [expr {max($end, [written $path])}]
     }
-    expr {$end - [file mtime $deck]}
+    expr {$end - $start}
 }
 
 if {[llength $argv] == 0} {
