@@ -1,11 +1,10 @@
 * column and sar logic on the bench's supplies and clock; the deck gives period, rsource and the stimulus
 
-* supplies; vref through the 10 ohm output impedance that the datasheet states for the reference,
-* and 100 pf of supply decoupling on vdd, without which vdd behind its 1 ohm alone stopped some runs
-* with a timestep too small on node vdd (doc/failures.rst)
-vdd vdd_source 0 {vdd}
-rvdd vdd_source vdd 1
-cvdd vdd 0 100p
+* supplies; vref through the 10 ohm output impedance that the datasheet states for the reference;
+* vdd straight from its source, so that every newton iterate holds it: behind 1 ohm and 100 pf, an
+* iterate of node vdd flipped every bitcell at once or stopped runs with a timestep too small
+* (doc/failures.rst)
+vdd vdd 0 {vdd}
 vref vref_source 0 {vref}
 rvref vref_source vref 10
 

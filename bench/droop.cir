@@ -4,11 +4,9 @@ compute-line droop from share to the last decision
 .include tests/cases/droop/timing.inc
 .param rsource=1k
 
-* supplies as in the conversion benches: 100 pf of decoupling on vdd and vref through its stated
+* supplies as in the conversion benches: vdd straight from its source and vref through its stated
 * 10 ohm; reset is high at the operating point, which clears the comparator's sr latch
-vdd vdd_source 0 {vdd}
-rvdd vdd_source vdd 1
-cvdd vdd 0 100p
+vdd vdd 0 {vdd}
 vref vref_source 0 {vref}
 rvref vref_source vref 10
 

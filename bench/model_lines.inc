@@ -5,9 +5,7 @@
 .param rsource=1k
 
 * supplies as in the conversion benches; reset is high at the operating point
-vdd vdd_source 0 {vdd}
-rvdd vdd_source vdd 1
-cvdd vdd 0 100p
+vdd vdd 0 {vdd}
 vref vref_source 0 {vref}
 rvref vref_source vref 10
 

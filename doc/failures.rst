@@ -281,6 +281,32 @@ The bench model simulates the whole column at 500 kS/s with every weight written
 
 The next CI run (commit bae91fd) lost the same four conversions. A copy of its deck with every bitcell's q probed, cut at 29.6 us, showed all sixteen bitcells changing state in one time step at 28.0096 us, 9.6 ns after a CMPCLK rise, while the comparator's latch regenerated.
 
-Cause: the simulator, as in the entry on bitcells flipped in one time step under gear with Sparse 1.3: KLU does not prevent it. Which of the solver's steps goes wrong is still not traced.
+Cause: the simulator, as in the entry on bitcells flipped in one time step under gear with Sparse 1.3: KLU does not prevent it. The step is traced in the next entry.
 
-Fix: none yet. model_agreement stands in signoff/pending with this figure (15 LSB at 500 kS/s, 0.024 LSB at 50 kS/s).
+Fix: the next entry.
+
+A digital bench clock reached back past the logic's events
+----------------------------------------------------------
+
+To cut CI time, the bench clock was tried as a digital node: a d_osc at the clock's frequency straight into the logic, in place of the pulse source and its bridge. In the 50 kS/s deck at tt, cut at 45 us (copies of the CI run folder, 2026-12-25), each edge of the pulse source had restarted the integration from a tenth of a nanosecond, about 15 time points an edge, so the idle cycles took 30 points a cycle; with the digital clock the run took 73 s against 114 s, with half the time points, the same two codes and a power within 0.8 %. ``make sweep`` (conversion_500k at tt) so changed read all 28 conversions right with a smallest margin of 0.4565 LSB against 0.4572 LSB.
+
+But the 50 kS/s run printed "time reversal (41.375 us -> 41.3548 us) in Icarus Shim VPI": the analog step that ended on a clock edge was rejected after Icarus had taken the edge, and the logic cannot go back, so an output event of that edge can be lost. The model bench's 500 kS/s deck with the digital clock stopped with "Timestep too small" at 26.0 us.
+
+Cause: with the pulse source the steps are a tenth of a nanosecond where the edge is seen, so a step that holds a clock edge is almost never rejected; an event of d_osc is reached by a step of any length.
+
+Fix: none; the benches keep the pulse source through its bridge.
+
+The bitcells flipped through the Newton iterates of node vdd
+------------------------------------------------------------
+
+The deck of the entry above, cut at 29.6 us with every bitcell's q, the wordlines, the write bitlines, WDATA, VDD and the lines probed (copy of the CI run folder of commit bae91fd, run of 2026-12-26), flips the sixteen cells in the same step each time it runs: from 28.00958 us to 28.01054 us every q went from 1.200 V to 0.010 V and every qb from 0 to 1.166 V, then overshot to 1.207 V, with every wordline at 0, WDATA and WBL at 1.2 V, VDD at 1.200 V at both ends of the step and CMPCLK high since 28.001 us. So the cells were not written; the solver took them to their other state inside one step. The same flip came at the same time with ``newtrunc`` and with ``itl4=30`` (thirty Newton iterations a step in place of ten), so the Newton solve converged there in the normal way; ``abstol=1e-13`` moved it to 21.5 us.
+
+The sixteen cells share only VDD, VSS, the write bitlines and the line through their caps, and they flipped as one, so a shared node's iterate had to be far off during that solve. VDD was the one shared node that the solver was free to move: the benches fed it from its source through 1 ohm with 100 pF on it (entry on the timestep collapse at the supply ramp).
+
+Fix: the whole-column benches, the model's line bench and the droop bench feed VDD straight from its source, so that every Newton iterate holds it at the supply. Runs so changed (copies of the run folders, 2026-12-26):
+
+- the deck above: no flip to 29.6 us; it took the same time points as before up to 28.00958 us, then one step of 1.42 ns to 28.01100 us with every q at 1.200 V, and 13288 time points in all against 13287;
+- the bench model at tt with the present benches (``signoff sim signoff/column.toml model --corner tt -j 1``, 2026-12-26): the column converted all 17 levels exactly at both speeds, and the model agreed within 0.018 LSB at 500 kS/s and 0.023 LSB at 50 kS/s (model_agreement, limit 0.5 LSB);
+- tt sample 5 and ss_cold sample 9 of the 500 kS/s mismatch sweep, which had stopped with "Timestep too small" at 29.5 us and 63.3 us: both ran through with every code right, smallest margins 0.4277 and 0.4418 LSB, in 9.5 and 9.7 minutes against 9.5 for the nominal deck beside them.
+
+Tried beside it: a tighter charge tolerance. ngspice bounds a capacitor's truncation error by its reltol times the larger of its charge and ``chgtol`` (1e-14 C by default), more than a bitcell node of about 1.5 fF holds at 1.2 V, so no bound of that kind applies to a cell. At ``chgtol=3e-15`` the same three decks ran through too (model deck cut at 29.6 us; the two mismatch samples with the same codes and margins within 0.0001 LSB of the direct supply), but the whole-column runs took 15 % (50 kS/s) to 30 % (500 kS/s, 1 MS/s, memory) longer, which CI's budget does not hold; at tt it moved the smallest margin of conversion_500k from 0.4572 to 0.4612 LSB and of conversion_50k from 0.4574 to 0.4614 LSB, and ``chgtol=1e-15`` gave 0.4615 LSB at 500 kS/s.
