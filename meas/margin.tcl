@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] code_error.tcl]
 
 namespace eval margin {
-    variable usage "usage: tclsh margin.tcl --wave FILE --levels FILE --vdd VOLTS --vref VOLTS"
+    variable usage "usage: tclsh margin.tcl --wave FILE --levels FILE --vdd VOLTS --vref VOLTS \[--table FILE\]"
     variable trials {sel4 sel3 sel2 sel1 sel0}
 }
 
@@ -19,6 +19,7 @@ proc margin::options {arguments {usage {}}} {
             --levels { dict set options levels $value }
             --vdd    { dict set options vdd $value }
             --vref   { dict set options vref $value }
+            --table  { dict set options table $value }
             default  { error "unknown option $name\n$usage" }
         }
     }
@@ -117,6 +118,19 @@ proc margin::slope {found} {
     expr {$product / $square}
 }
 
+# one line a conversion: its level, the margin at its closest decision and that decision's trial bit
+proc margin::write_table {path rows} {
+    package require csv
+    if {[catch {open $path w} channel]} {
+        error "cannot write table $path: $channel"
+    }
+    puts $channel [csv::join {index n margin_lsb decision label}]
+    foreach row $rows {
+        puts $channel [csv::join $row]
+    }
+    close $channel
+}
+
 proc margin::main {arguments} {
     set options [options $arguments]
     set levels [code_error::levels [dict get $options levels] 0]
@@ -133,6 +147,7 @@ proc margin::main {arguments} {
 
     set worst {}
     set worst_reference {}
+    set rows {}
     set lsb_sum 0.0
     set count 0
     set index 0
@@ -148,6 +163,7 @@ proc margin::main {arguments} {
         set lsb_sum [expr {$lsb_sum + abs($lsb)}]
 
         set trial 4
+        set closest {}
         foreach decision $found {
             lassign $decision time code residue voltage
             if {$code <= $level} {
@@ -158,6 +174,9 @@ proc margin::main {arguments} {
             if {$worst eq {} || $margin < [lindex $worst 0]} {
                 set worst [list $margin $index $trial $level]
             }
+            if {$closest eq {} || $margin < [lindex $closest 0]} {
+                set closest [list $margin $trial]
+            }
             set offset [expr {$voltage - $reference}]
             if {$worst_reference eq {} || abs($offset) > abs($worst_reference)} {
                 set worst_reference $offset
@@ -165,9 +184,14 @@ proc margin::main {arguments} {
             incr trial -1
             incr count
         }
+        lappend rows [list $index $level [wave::plain [lindex $closest 0]] [lindex $closest 1] [lindex $entry 1]]
         incr index
     }
     set lsb_mean [expr {$lsb_sum / $index}]
+
+    if {[dict exists $options table]} {
+        write_table [dict get $options table] $rows
+    }
 
     lassign $worst margin conversion trial level
     puts "margin_lsb = [wave::plain $margin]"

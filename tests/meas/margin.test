@@ -39,6 +39,19 @@ test margin-ramp-2 {reversed conversion order finds the same decision} -body {
     }
 } -result {}
 
+test margin-table-1 {the table lists each conversion's closest decision and its margin} -setup {
+    set table [file tempfile table_path]
+    close $table
+} -body {
+    meas_test::figures [margin mg_ramp.wave ce_ramp.levels --table $table_path]
+    set channel [open $table_path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 6]
+} -cleanup {
+    file delete $table_path
+} -result {18 index,n,margin_lsb,decision,label 0,0,0.5,0,pattern_1 5,5,0.2,1,pattern_1}
+
 test margin-slope-1 {the LSB is the least-squares slope over the five trials} -body {
     set figures [meas_test::figures [margin mg_slope.wave mg_slope.levels]]
     near $figures {
