@@ -310,3 +310,12 @@ Fix: the whole-column benches, the model's line bench and the droop bench feed V
 - tt sample 5 and ss_cold sample 9 of the 500 kS/s mismatch sweep, which had stopped with "Timestep too small" at 29.5 us and 63.3 us: both ran through with every code right, smallest margins 0.4277 and 0.4418 LSB, in 9.5 and 9.7 minutes against 9.5 for the nominal deck beside them.
 
 Tried beside it: a tighter charge tolerance. ngspice bounds a capacitor's truncation error by its reltol times the larger of its charge and ``chgtol`` (1e-14 C by default), more than a bitcell node of about 1.5 fF holds at 1.2 V, so no bound of that kind applies to a cell. At ``chgtol=3e-15`` the same three decks ran through too (model deck cut at 29.6 us; the two mismatch samples with the same codes and margins within 0.0001 LSB of the direct supply), but the whole-column runs took 15 % (50 kS/s) to 30 % (500 kS/s, 1 MS/s, memory) longer, which CI's budget does not hold; at tt it moved the smallest margin of conversion_500k from 0.4572 to 0.4612 LSB and of conversion_50k from 0.4574 to 0.4614 LSB, and ``chgtol=1e-15`` gave 0.4615 LSB at 500 kS/s.
+
+The model bench's time counted from the compiled logic
+------------------------------------------------------
+
+tools/bench_times.tcl gave the bench model 28.2 minutes in the CI run of commit bae91fd, while its folder's files span 15.4 minutes (22:02:41 to 22:18:04). A run without a deck, as a command bench is, was timed from its oldest file, and ``file mtime`` on the link to the compiled logic, which the bench puts into its folder, read the time of build/logic/sar_cosim.vvp, written by ``make logic`` before the run began.
+
+Cause: the time of the file that a link names was read in place of the link's own.
+
+Fix: bench_times reads each file's own time (``file lstat``), with tests of a deck bench, of a command bench holding a link to a file two hours older, and of a folder without runs (tests/tools/bench_times.test). Read again so, that CI run added up to 178.5 CPU-minutes, not 191.4.
