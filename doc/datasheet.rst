@@ -164,9 +164,9 @@ The fault dac_top_plate, a DAC unit whose top plate misses the line, fails the a
 Results
 -------
 
-Every figure below names its run and says where it comes from. Unless a table says otherwise, the figures come from the CI run of 2026-12-25 at commit a058f80 (``.ci/run`` on a clean clone, which runs ``signoff run`` on signoff/column.toml and signoff/cap_array.toml), in which the whole-column benches simulate the extracted netlist of the drawn unit array (``signoff extract`` of build/layout/cap_array.gds, capacitance only) with every other block, and the kit buffers on the pins, from their schematics. comparator_offset and comparator_timing simulate the comparator's schematic on estimated line loads. One bench at one corner can be rerun with ``signoff sim signoff/column.toml BENCH --corner CORNER -j 1``. Rows that are not met, and parts not built yet, stand in signoff/pending.
+Every figure below names its run and says where it comes from. Unless a table says otherwise, the figures come from the CI run of 2026-12-26 at commit 6766589 (``.ci/run`` on a clean clone, which runs ``signoff run`` on signoff/column.toml and signoff/cap_array.toml), in which the whole-column benches simulate the extracted netlist of the drawn unit array (``signoff extract`` of build/layout/cap_array.gds, capacitance only) with every other block, and the kit buffers on the pins, from their schematics. comparator_offset and comparator_timing simulate the comparator's schematic on estimated line loads. One bench at one corner can be rerun with ``signoff sim signoff/column.toml BENCH --corner CORNER -j 1``. Rows that are not met, and parts not built yet, stand in signoff/pending.
 
-.. list-table:: Conversion on the extracted array, CI run of 2026-12-25 at commit a058f80
+.. list-table:: Conversion on the extracted array, CI run of 2026-12-26 at commit 6766589
    :header-rows: 1
 
    * - Corner
@@ -188,9 +188,9 @@ Every figure below names its run and says where it comes from. Unless a table sa
      - 0 (0.461 LSB)
      - 13.16 mV
    * - ff_hot, 1.32 V, 70 C
-     - 0 LSB, 0.421 LSB (8)
+     - 0 LSB, 0.420 LSB (8)
      - 0 LSB, 0.416 LSB (8)
-     - 0 LSB, 0.421 LSB (6)
+     - 0 LSB, 0.422 LSB (6)
      - 0 (0.469 LSB)
      - 12.73 mV
    * - sf_cold, 1.08 V, 0 C
@@ -200,15 +200,15 @@ Every figure below names its run and says where it comes from. Unless a table sa
      - 0 (0.464 LSB)
      - 12.96 mV
    * - fs_hot, 1.08 V, 70 C
-     - 0 LSB, 0.454 LSB (0)
+     - 0 LSB, 0.455 LSB (0)
      - 0 LSB, 0.453 LSB (0)
      - not run (no row at this corner)
      - 0 (0.464 LSB)
-     - 12.96 mV
+     - 12.95 mV
 
 The smallest margin is the residue on the lines, V(RL) - V(CL) just before the clock, at the decision closest to its threshold, in LSB; half an LSB is the most that the charge balance leaves. It holds the line's own errors (RRST and switch residue, droop, the offset unit's placement, coupling) and not the comparator's offset, which is budgeted below. The level is the popcount of the conversion that holds that decision.
 
-.. list-table:: Power on the extracted array, CI run of 2026-12-25 at commit a058f80
+.. list-table:: Power on the extracted array, CI run of 2026-12-26 at commit 6766589
    :header-rows: 1
 
    * - Corner
@@ -216,38 +216,46 @@ The smallest margin is the residue on the lines, V(RL) - V(CL) just before the c
      - 1 MS/s: total (column, pins)
      - 50 kS/s: total (column, pins)
    * - tt, 1.20 V, 27 C
-     - 0.681 uW (0.459, 0.222)
-     - 1.344 uW (0.914, 0.430)
-     - 0.106 uW (0.066, 0.040)
+     - 0.685 uW (0.463, 0.222)
+     - 1.351 uW (0.921, 0.430)
+     - 0.107 uW (0.066, 0.040)
    * - ss_cold, 1.08 V, 0 C
-     - 0.517 uW (0.361, 0.155)
-     - 1.031 uW (0.722, 0.309)
-     - 0.066 uW (0.048, 0.018)
+     - 0.518 uW (0.363, 0.155)
+     - 1.033 uW (0.724, 0.309)
+     - 0.067 uW (0.049, 0.018)
    * - ff_hot, 1.32 V, 70 C
-     - 1.376 uW (0.805, 0.572)
-     - 2.338 uW (1.461, 0.877)
-     - 0.577 uW (0.238, 0.338)
+     - 1.383 uW (0.812, 0.572)
+     - 2.350 uW (1.473, 0.877)
+     - 0.577 uW (0.239, 0.338)
    * - sf_cold, 1.08 V, 0 C
-     - 0.532 uW (0.368, 0.164)
-     - 1.051 uW (0.728, 0.323)
+     - 0.534 uW (0.371, 0.164)
+     - 1.055 uW (0.732, 0.323)
      - not run
    * - fs_hot, 1.08 V, 70 C
-     - 0.621 uW (0.424, 0.197)
-     - 1.188 uW (0.822, 0.366)
+     - 0.623 uW (0.426, 0.197)
+     - 1.194 uW (0.827, 0.366)
      - not run
 
 Power is VDD times the mean current from VDD and from the supplies of the kit buffers that drive the logic pins, the write pins and the X inputs, plus VREF times the mean current that VREF sources, over whole conversions. The column's share is VDD and VREF; the pins' share is the buffers. At 500 kS/s and 1 MS/s it is taken over the 16 conversions of the fifteen-weights group, and at 50 kS/s over all 17 conversions with their idle cycles, which include one row write each. The limits are 1.5 uW at 500 kS/s and 0.2 uW at 50 kS/s, at tt. At ff_hot the 41 buffers, mostly by their leakage, give 0.338 of the 0.577 uW at 50 kS/s.
 
 .. figure:: plots/code_against_popcount.png
 
-   Code against popcount at 500 kS/s, every corner, extracted array (bench conversion_500k in the CI run of 2026-12-25 at commit a058f80, drawn by tools/plot_datasheet.py; points of the corners are spread sideways to be seen).
+   Code against popcount at 500 kS/s, every corner, extracted array (bench conversion_500k in the CI run of 2026-12-26 at commit 6766589, drawn by tools/plot_datasheet.py; points of the corners are spread sideways to be seen).
+
+.. figure:: plots/margin_against_level.png
+
+   Margin at each conversion's closest decision against its popcount, 500 kS/s, every corner, extracted array, without mismatch (bench conversion_500k in the CI run of 2026-12-26 at commit 6766589, meas/margin.tcl with ``--table``, drawn by tools/plot_datasheet.py). The dashed line is the plan's goal of 0.4 LSB; half an LSB is the most that the charge balance leaves.
+
+.. figure:: plots/power_against_rate.png
+
+   Power against conversion rate, pin buffers included, extracted array (benches conversion_50k, conversion_500k and conversion_1m in the CI run of 2026-12-26 at commit 6766589, drawn by tools/plot_datasheet.py). conversion_50k runs at tt, ss_cold and ff_hot only.
 
 SAR logic
 ~~~~~~~~~
 
 sar_control goes through the kit's stock OpenROAD flow (flow/run_flow.tcl, the bench flow), constrained at the 8 MHz clock of the 1 MS/s case with a 5 % derate and timed at the slow and fast Liberty corners, each loaded alone. The comparator clock gate is the kit's sg13g2_lgcp_1. The logic's power comes from the flow and is kept apart from the column's analog power.
 
-.. list-table:: SAR logic through the stock flow (bench flow, CI run of 2026-12-25 at commit bae91fd)
+.. list-table:: SAR logic through the stock flow (bench flow, CI run of 2026-12-26 at commit 6766589)
    :header-rows: 1
 
    * - Figure
@@ -279,7 +287,7 @@ model/column_model.sv is a real-number model of the column with the pins of stac
 
 and DEC goes high when the input is below zero. RESET clears DEC. The parameters are read at run time from a file (+model_params), and without it every term is zero. The bench model_budget simulates the blocks at its corner (the lines with the DAC stepping, a bisection of 12 decisions for the offset, a .noise run for the noise) and runs the model under sar_control over the 17 levels; the bench model does the same, then simulates the whole column at 500 kS/s and 50 kS/s over the 17 levels and compares the residue at the last decision of each level. kT/C, the decision delay, mismatch and the DAC's nonlinearity are not in the model yet.
 
-.. list-table:: Model parameters at tt (signoff sim of the bench model, 2026-12-25, schematic blocks on the extracted array)
+.. list-table:: Model parameters at tt (bench model in the CI run of 2026-12-26 at commit 6766589, schematic blocks on the extracted array)
    :header-rows: 1
 
    * - Parameter
@@ -295,13 +303,13 @@ and DEC goes high when the input is below zero. RESET clears DEC. The parameters
    * - kickback_lsb, for each decision
      - 0.0018
    * - droop_lsb_per_us
-     - -0.00007
+     - -0.00008
    * - offset_mv
      - 0.015
    * - noise_uv (estimate from .noise)
      - 277
 
-In that run the model and the transistors agreed within 0.024 LSB at 50 kS/s, and missed the limit of 0.5 LSB at 500 kS/s, because the transistor column lost its weights from 29 us on (doc/failures.rst). The dot product's SNR over 10,000 fixed-seed random vectors on the model is 35.8 dB, the variance of n over the mean square of the residue's estimate of n less n. With one comparator input device at half width (the planted fault) the offset is 18.8 mV and every code of the model comes out one count low.
+In that run the model and the transistors agreed within 0.018 LSB at 500 kS/s and 0.023 LSB at 50 kS/s (model_agreement, limit 0.5 LSB), and the transistor column converted all 17 levels exactly at both speeds. The dot product's SNR over 10,000 fixed-seed random vectors on the model is 35.8 dB, the variance of n over the mean square of the residue's estimate of n less n. With one comparator input device at half width (the planted fault) the offset is 18.8 mV and every code of the model comes out one count low.
 
 ``make model-records`` runs the model over 100,000 fixed-seed random vectors, with popcounts drawn evenly over 0 to 16 and parameters from its own block runs at tt, and writes the transfer curve and the code histogram to build/model_records (about 2 minutes). In its run of 2026-12-25 every one of the 100,000 codes equalled its popcount, so the mean code at each n is n with no spread, and the histogram holds 5,812 to 6,123 conversions at each code from 0 to 16. At tt the model's terms leave at least 0.46 LSB of margin, so only a larger offset (mismatch, which the model does not draw yet) could move a code.
 
@@ -328,7 +336,7 @@ Each term is referred to the lines in LSB at tt (LSB = 12.96 mV, measured by con
    * - Comparator input-referred noise, rms (estimate)
      - 277 uV
      - 0.021
-     - comparator_noise at tt, schematic, run of 2026-12-25 (doc/comparator.rst)
+     - the .noise run of the bench model at tt, schematic, CI (doc/comparator.rst)
    * - kT/C of the two lines, rms (estimate)
      - 170 uV
      - 0.013
@@ -342,12 +350,12 @@ Each term is referred to the lines in LSB at tt (LSB = 12.96 mV, measured by con
      - 0.072
      - droop, extracted, CI (limit 0.5 LSB)
    * - Droop of CL against RL, ff_hot
-     - 0.054 mV
+     - 0.055 mV
      - 0.0043
      - droop, extracted, CI (project row, 0.03 LSB)
    * - VREF not recovered at a CMPCLK rise, worst of every conversion bench and corner
-     - 0.11 uV
-     - 8.4e-06
+     - 0.13 uV
+     - 9.9e-06
      - conversion benches through 10 ohm, extracted, CI (project rows, 0.03 LSB)
    * - Kickback: spread of the trip point over D = 0, 16 and 31
      - 
@@ -420,9 +428,11 @@ Corners where the ranges cross
 Mismatch
 ~~~~~~~~
 
-``make mismatch`` runs, outside CI, the 500 kS/s bench with 10 fixed-seed mismatch samples at tt and at ss_cold, and the memory bench with 30 samples at tt, all on the extracted array. The figures come from the run of 2026-12-25, made as ``signoff sim signoff/column.toml conversion_500k --corner tt --samples 10``, the same at ss_cold, and ``signoff sim signoff/column.toml memory --corner tt --samples 30`` (370 CPU-minutes in all), with the benches of that time: the write pins driven by ideal sources through 1 kOhm, every supply raised from zero in 10 ns, no decoupling on VDD, and the comparator's SR latch without its clear. The benches have changed since (doc/failures.rst), and make mismatch has not been run again with them. The smallest decision margin is read on the lines, so it holds the line's own errors (the mismatch of the units, the reset switches and the row drivers) but not the comparator's offset, which comparator_offset measures apart.
+``make mismatch`` runs, outside CI, the 500 kS/s bench with 10 fixed-seed mismatch samples at tt and at ss_cold, and the memory bench with 30 samples at tt, all on the extracted array. The smallest decision margin is read on the lines, so it holds the line's own errors (the mismatch of the units, the reset switches and the row drivers) but not the comparator's offset, which comparator_offset measures apart.
 
-.. list-table:: Mismatch samples, extracted array
+The 500 kS/s samples come from the run of 2026-12-26 with the present benches, VDD straight from its source (``signoff sim signoff/column.toml conversion_500k --corner tt,ss_cold --samples 10 -j 6``, 42 minutes, 230 CPU-minutes). The memory samples come from the run of 2026-12-26 with the same benches (``signoff sim signoff/column.toml memory --corner tt --samples 30 -j 7``, 52 minutes, beside a CI run).
+
+.. list-table:: Mismatch samples, extracted array, present benches
    :header-rows: 1
 
    * - Bench and corner
@@ -431,51 +441,39 @@ Mismatch
      - Smallest margin on the lines
      - Stopped
    * - conversion_500k, tt
-     - 8 of 10
+     - 10 of 10
      - 0 LSB in each
      - 0.425 to 0.459 LSB (nominal 0.457)
-     - samples 3 and 5, "Timestep too small"
+     - none
    * - conversion_500k, ss_cold
-     - 8 of 10
+     - 10 of 10
      - 0 LSB in each
-     - 0.423 to 0.462 LSB (nominal 0.465)
-     - samples 6 and 10, "Timestep too small"
+     - 0.422 to 0.463 LSB (nominal 0.465)
+     - none
    * - memory, tt
-     - 29 of 30
-     - 0 rows in 26 samples; 8, 12 and 1 rows in samples 25, 29 and 30
-     - 0.440 to 0.472 LSB (nominal 0.464)
-     - sample 11, "Timestep too small"
+     - 30 of 30
+     - 0 rows in 29 samples; 12 rows in sample 29
+     - 0.441 to 0.472 LSB (nominal 0.464)
+     - none
 
-Read-back holds while the comparator's offset stays within the residue that a one-hot read leaves it, the smallest margin on the lines: 0.44 to 0.47 LSB over the samples, 5.7 to 6.1 mV at tt. In samples 25, 29 and 30 the comparator decided against a residue of that size, so its offset there was beyond about 5.9 mV; comparator_offset's 30 samples give a sigma of 2.12 mV and none beyond 4.63 mV, so either the column's comparator showed a larger offset than that bench predicts, or those runs flipped bitcells as the simulator was later seen to do (doc/failures.rst); the bitcells were not probed, so which it was is open. A one-hot read that misses by one count stays within the code-error limit of 1 LSB, and memory_readback is judged without mismatch. Both findings and the stopped runs stand in doc/failures.rst and signoff/pending.
+Before VDD was fed straight from its source, 2 of the 20 runs of the same sweep had stopped with "Timestep too small" (tt sample 5 at 29.5 us and ss_cold sample 9 at 63.3 us; run of 2026-12-25, gear with KLU, VDD behind 1 ohm and 100 pF); in this run those two samples converted every level exactly, with smallest margins of 0.428 and 0.442 LSB. An earlier run of 2026-12-25, with the benches of that time (the write pins driven by ideal sources through 1 kOhm, every supply raised from zero in 10 ns, no decoupling on VDD, the comparator's SR latch without its clear, Sparse 1.3), had stopped 5 of 53 runs, and in it memory samples 25, 29 and 30 read 8, 12 and 1 rows wrong (doc/failures.rst).
 
-The 500 kS/s samples were run again on 2026-12-25 with the present benches (gear with KLU, write pins behind kit buffers, decoupling on VDD, the latch cleared by RESET; ``signoff sim signoff/column.toml conversion_500k --corner tt,ss_cold --samples 10 -j 3``; the logic's clock gate was changed to the kit's cell while the run went on, with its function unchanged). Eighteen of the 20 samples converted every level exactly, with smallest margins on the lines of 0.424 to 0.460 LSB at tt and 0.422 to 0.463 LSB at ss_cold. tt sample 5 stopped at 29.5 us and ss_cold sample 9 at 63.3 us with "Timestep too small". The memory samples were not run again.
+Read-back holds while the comparator's offset stays within the residue that a one-hot read leaves it, the smallest margin on the lines: 0.44 to 0.47 LSB over the samples, 5.7 to 6.1 mV at tt. Sample 29 read each of its twelve stored ones as 0 and its four zeros right, while the lines' smallest margin against the expected codes was 0.458 LSB, so its comparator decided the trial D = 1 high against a residue of about -5.9 mV: an offset beyond that, of the sign that favours a high decision. comparator_offset's own sample 29 draws the largest offset of its 30 samples, +4.63 mV (3.90 mV of it the input pair's threshold shift), on estimated line loads. The same sample read the same twelve rows wrong in the run of 2026-12-25, under the benches of that time, while samples 25 and 30, which read 8 and 1 rows wrong then, read every row right now. Sample 29 also drew 0.829 uW against 0.497 to 0.509 uW for the other samples, all of it from VDD (0.678 uW for the column against about 0.35 uW); where that current flows was not traced. A one-hot read that misses by one count stays within the code-error limit of 1 LSB, and memory_readback is judged without mismatch. The finding stands in doc/failures.rst and signoff/pending.
 
 CI time
 ~~~~~~~
 
-Each whole-column bench gives ``.tran`` its maximum step (10 ns; 40 ns at 50 kS/s, where 72 of every 80 cycles are idle), runs the conversion and memory benches under gear at ``reltol=1e-3`` with the KLU solver (with Sparse 1.3 some runs flipped bitcells or stopped, and the trapezoidal rule rang, doc/failures.rst), and simulates every level once from fixed-seed patterns plus the all-ones and history cases, 28 conversions at 500 kS/s and 1 MS/s. The comparator's offset is one bisection of 11 decisions after a polarity step. In four conversions at tt, before the array was drawn, the maximum step of 10 ns took 165 s against 190 s without it, with the same codes and a power of 0.50697 uW against 0.50653 uW; ``reltol=1e-3`` then took 90 s against 165 s at 1e-4, with a smallest margin of 0.39765 LSB against 0.39750 LSB and a power of 0.50549 uW against 0.50697 uW.
+Each whole-column bench gives ``.tran`` its maximum step (10 ns; 40 ns at 50 kS/s, where 72 of every 80 cycles are idle), runs the conversion and memory benches under gear at ``reltol=1e-3`` with the KLU solver and VDD straight from its source (behind 1 ohm, the Newton iterates of node VDD flipped every bitcell at once or stopped runs; the trapezoidal rule rang; doc/failures.rst), and simulates every level once from fixed-seed patterns plus the all-ones and history cases, 28 conversions at 500 kS/s and 1 MS/s. The comparator's offset is one bisection of 11 decisions after a polarity step. In four conversions at tt, before the array was drawn, the maximum step of 10 ns took 165 s against 190 s without it, with the same codes and a power of 0.50697 uW against 0.50653 uW; ``reltol=1e-3`` then took 90 s against 165 s at 1e-4, with a smallest margin of 0.39765 LSB against 0.39750 LSB and a power of 0.50549 uW against 0.50697 uW. ngspice bounds a capacitor's truncation error by reltol times the larger of its charge and ``chgtol`` (1e-14 C by default), so on the femtofarad nodes the bound is set by chgtol alone; at ``chgtol=3e-15`` the whole-column runs took 15 % to 30 % longer and gave smallest margins 0.004 LSB higher at tt (0.4612 against 0.4572 LSB at 500 kS/s, 0.4614 against 0.4574 LSB at 50 kS/s; 0.4615 LSB at ``chgtol=1e-15``), with the same codes and powers within 0.4 % (copies of the CI run folders of commit bae91fd, 2026-12-26). The benches keep the default, so the margins that they print are about 0.004 LSB low.
 
-The table gives the time of each run in the CI run of 2026-12-25 at commit bae91fd, read from the run folders by tools/bench_times.tcl, which ``make signoff`` prints last. Each bench's ``minutes`` in signoff/column.toml is at least twice its longest time here.
+The table gives the time of each run in the CI run of 2026-12-26 at commit 6766589, read from the run folders by tools/bench_times.tcl, which ``make signoff`` prints last. Each bench's ``minutes`` in signoff/column.toml is at least twice its longest time here.
 
-.. list-table:: Time of each run, CI run of 2026-12-25 at commit bae91fd (minutes of one core)
+.. list-table:: Time of each run, CI run of 2026-12-26 at commit 6766589 (minutes of one core)
    :header-rows: 1
 
    * - Run
      - Bench
      - Corner
      - Minutes
-   * - cap_array
-     - array_caps
-     - ff_hot
-     - 0.0
-   * - cap_array
-     - array_caps
-     - ss_cold
-     - 0.0
-   * - cap_array
-     - array_caps
-     - tt
-     - 0.0
    * - column
      - comparator_line
      - fs_hot
@@ -487,11 +485,11 @@ The table gives the time of each run in the CI run of 2026-12-25 at commit bae91
    * - column
      - comparator_offset
      - tt
-     - 12.2
+     - 13.0
    * - column
      - comparator_timing
      - ff_hot
-     - 0.3
+     - 0.4
    * - column
      - comparator_timing
      - fs_hot
@@ -507,67 +505,67 @@ The table gives the time of each run in the CI run of 2026-12-25 at commit bae91
    * - column
      - comparator_timing
      - tt
-     - 0.3
+     - 0.4
    * - column
      - conversion_1m
      - ff_hot
-     - 8.2
-   * - column
-     - conversion_1m
-     - fs_hot
-     - 7.7
-   * - column
-     - conversion_1m
-     - sf_cold
-     - 7.7
-   * - column
-     - conversion_1m
-     - ss_cold
-     - 7.8
-   * - column
-     - conversion_1m
-     - tt
-     - 7.8
-   * - column
-     - conversion_500k
-     - ff_hot
-     - 8.2
-   * - column
-     - conversion_500k
-     - fs_hot
-     - 7.8
-   * - column
-     - conversion_500k
-     - sf_cold
      - 8.3
    * - column
-     - conversion_500k
-     - ss_cold
-     - 8.0
+     - conversion_1m
+     - fs_hot
+     - 7.8
    * - column
-     - conversion_500k
+     - conversion_1m
+     - sf_cold
+     - 7.7
+   * - column
+     - conversion_1m
+     - ss_cold
+     - 7.7
+   * - column
+     - conversion_1m
      - tt
      - 7.9
    * - column
+     - conversion_500k
+     - ff_hot
+     - 9.4
+   * - column
+     - conversion_500k
+     - fs_hot
+     - 8.8
+   * - column
+     - conversion_500k
+     - sf_cold
+     - 9.3
+   * - column
+     - conversion_500k
+     - ss_cold
+     - 8.7
+   * - column
+     - conversion_500k
+     - tt
+     - 8.9
+   * - column
      - conversion_50k
      - ff_hot
-     - 10.4
+     - 11.4
    * - column
      - conversion_50k
      - ss_cold
-     - 10.3
+     - 11.4
    * - column
      - conversion_50k
      - tt
-     - 10.4
+     - 11.7
    * - column
      - droop
      - ff_hot
-     - 3.6
+     - 3.7
    * - column
      - flow
      - tt
-     - 1.1
+     - 1.8
    * - column
      - logic
      - tt
@@ -575,27 +573,27 @@ The table gives the time of each run in the CI run of 2026-12-25 at commit bae91
    * - column
      - memory
      - ff_hot
-     - 4.3
+     - 4.5
    * - column
      - memory
      - fs_hot
-     - 4.2
+     - 4.3
    * - column
      - memory
      - sf_cold
-     - 4.3
+     - 4.7
    * - column
      - memory
      - ss_cold
-     - 4.1
+     - 4.4
    * - column
      - memory
      - tt
-     - 4.3
+     - 4.6
    * - column
      - model
      - tt
-     - 28.2
+     - 16.4
    * - column
      - model_budget
      - tt
@@ -616,8 +614,20 @@ The table gives the time of each run in the CI run of 2026-12-25 at commit bae91
      - logic
      - tt
      - 0.0
+   * - cap_array
+     - array_caps
+     - ff_hot
+     - 0.0
+   * - cap_array
+     - array_caps
+     - ss_cold
+     - 0.0
+   * - cap_array
+     - array_caps
+     - tt
+     - 0.0
 
-``make check`` ran for 32 minutes on 8 cores and ended with SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the column, exit 0, with 191 CPU-minutes added up from the runs, over the budget of 180. The model bench alone took 28 minutes, of which its two whole-column runs are most (4.5 and 11 minutes on a quiet machine); a copy of its 500 kS/s deck ran beside it for its last 4 minutes. The run before it, at commit a058f80 without the model and the flow, took 163 CPU-minutes in 25 minutes, and earlier runs of one design took 194 and 154, so the same runs vary by about a quarter with the load of the machine. On two cores the runs of the last CI would take at least 96 minutes if they packed evenly, within CI's 120.
+``make check`` ran for 34 minutes on 8 cores (2037 s) and ended with SIGNOFF PASS for the drawn array and for the column, exit 0, with 191.2 CPU-minutes added up from the runs, over the budget of 180; ci_time stands in signoff/pending. The whole-column benches are 158 of them: conversion_500k 45.1, conversion_1m 39.4, conversion_50k 34.5, memory 22.5 and the bench model 16.4, whose two whole-column runs took 4.6 and 10.7 minutes. The same commit ran CI once before, beside the 30 memory samples of make mismatch on the same 8 cores, and took 63 minutes and 419 CPU-minutes with the same figures, so the runs' times grow with the load of the machine; the CI run of commit bae91fd, read again with the mended tools/bench_times.tcl, added up to 178.5 CPU-minutes (doc/failures.rst). On two cores the runs of the last CI would take at least 96 minutes if they packed evenly, within CI's 120.
 
 The conversion benches contain:
 

@@ -198,6 +198,8 @@ Cause: the deck of sample 3, cut to 1 us and run again by hand with the same see
 
 Fix: at 1e-4 the conversion benches take about twice as long, which CI's time budget does not hold, so they stay at 1e-3. The benches now start from the operating point with 100 pF on VDD (below); the decks of samples 3 and 11, changed that way and cut short past their failure points, ran through. make mismatch has not been run again with the present benches, and the stopped samples stand in signoff/pending.
 
+Rerun (2026-12-26, the present benches, VDD straight from its source): none of the 53 runs of make mismatch stopped (22 of the 500 kS/s sweep and 31 of the memory read, the nominal runs included), and every 500 kS/s run converted every level exactly. mismatch_timestep has left signoff/pending.
+
 Read-back lost in three mismatch samples
 ----------------------------------------
 
@@ -206,6 +208,8 @@ In ``make mismatch`` (run of 2026-12-25, memory at tt with 30 fixed-seed samples
 Cause: the comparator's offset in those samples exceeded the half LSB that a one-hot read leaves it. comparator_offset gives a sigma of 2.12 mV over its own 30 samples (largest 4.63 mV), so three samples of 29 beyond about 5.9 mV point to a larger offset in the column than in that bench, which has not been explained; the memory bench does not measure each sample's offset.
 
 Fix: none yet. Exact read-back under mismatch needs a smaller comparator offset (a larger input pair, or a trim), which the specification does not ask for: its memory_readback row is judged without mismatch and is met at every corner, and a one-hot read that misses by one count is within the code-error limit of 1 LSB. The finding stands in signoff/pending.
+
+Rerun (2026-12-26, the present benches, VDD straight from its source, ``signoff sim signoff/column.toml memory --corner tt --samples 30``): 29 of 30 samples read all 16 rows back, samples 25 and 30 among them. Sample 29 again read each of its twelve stored ones as 0 and its four zeros right, with the lines' smallest margin 0.458 LSB, so its comparator's offset in the column is beyond about 5.9 mV; comparator_offset's own sample 29 has the largest offset of its 30 samples, +4.63 mV on estimated line loads. That sample also drew 0.829 uW against 0.497 to 0.509 uW for the others, the excess from VDD, which was not traced. The finding stands in signoff/pending with these figures.
 
 Timestep collapse at the supply ramp and on node vdd
 ----------------------------------------------------

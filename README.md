@@ -18,37 +18,40 @@ A conversion takes eight cycles of the 4 MHz clock (reset, compute, share, five 
 
 ## Results
 
-Each figure names its run and where it comes from: the extracted array (the whole-column benches simulate the extracted netlist of the drawn unit array, with every other block from its schematic), the schematic, or the logic in Icarus. "CI" is the clean-clone run of `.ci/run` of 2026-12-25 at commit bae91fd (`signoff run` on signoff/column.toml and signoff/cap_array.toml), whose conversion and memory figures equal, to every printed digit, those of the run before it at a058f80 that the datasheet tables.
+Each figure names its run and where it comes from: the extracted array (the whole-column benches simulate the extracted netlist of the drawn unit array, with every other block from its schematic), the schematic, or the logic in Icarus. "CI" is the clean-clone run of `.ci/run` of 2026-12-26 at commit 6766589 (`signoff run` on signoff/column.toml and signoff/cap_array.toml), which the datasheet tables.
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
-| Code error, 17 levels, 500 kS/s | 1 LSB | 0 LSB over 28 conversions, smallest margin 0.421 LSB (ff_hot) | all five | extracted array | CI |
-| Code error, 17 levels, 50 kS/s | 1 LSB | 0 LSB over 17 conversions, smallest margin 0.421 LSB (ff_hot) | tt, ss_cold, ff_hot | extracted array | CI |
+| Code error, 17 levels, 500 kS/s | 1 LSB | 0 LSB over 28 conversions, smallest margin 0.420 LSB (ff_hot) | all five | extracted array | CI |
+| Code error, 17 levels, 50 kS/s | 1 LSB | 0 LSB over 17 conversions, smallest margin 0.422 LSB (ff_hot) | tt, ss_cold, ff_hot | extracted array | CI |
 | Code error, 17 levels, 1 MS/s (stretch) | 1 LSB | 0 LSB over 28 conversions, smallest margin 0.416 LSB (ff_hot) | all five | extracted array | CI |
 | Memory read-back | 0 rows | 0 of 16 rows wrong | all five | extracted array | CI |
 | Comparator offset sigma | 5 mV | 2.12 mV over 30 fixed-seed samples | tt | schematic | CI |
 | Droop, share to last decision | 0.5 LSB | 0.072 LSB (CL against RL 0.0043 LSB) | ff_hot | extracted array | CI |
-| Analog power, 500 kS/s | 1.5 uW | 0.681 uW (column 0.459, pin buffers 0.222) | tt | extracted array | CI |
-| Analog power, 50 kS/s | 0.2 uW | 0.106 uW (column 0.066, pin buffers 0.040) | tt | extracted array | CI |
+| Analog power, 500 kS/s | 1.5 uW | 0.685 uW (column 0.463, pin buffers 0.222) | tt | extracted array | CI |
+| Analog power, 50 kS/s | 0.2 uW | 0.107 uW (column 0.066, pin buffers 0.040) | tt | extracted array | CI |
 | Drawn array: DRC, LVS, C(RL) against C(CL) | 0, match, 2 % | 0, match, -0.087 % | tt, ss_cold, ff_hot | layout and its extraction | CI |
 | Logic bench and reset test | 0 | 0 failures, 0 unknown outputs | none (Icarus) | logic | CI |
 | SAR logic through the stock flow: routing violations, worst slack slow and fast | 0, 0 ns, 0 ns | 0, 0.373 ns, 0.129 ns (logic power 9.84 uW at 4 MHz) | slow and fast Liberty | the flow | CI |
-| Model against transistors, largest difference per level | 0.5 LSB | 0.024 LSB at 50 kS/s; 15 LSB at 500 kS/s, where the simulator flipped every bitcell in one time step (not met, signoff/pending) | tt | model and extracted array | CI |
+| Model against transistors, largest difference per level | 0.5 LSB | 0.018 LSB at 500 kS/s, 0.023 LSB at 50 kS/s | tt | model and extracted array | CI |
 | Model code error, 17 levels, parameters from the block runs | 0 LSB | 0 LSB (1 LSB with the planted half-width comparator device) | tt | model | CI |
 | Dot-product SNR, 10,000 random vectors (stretch) | | 35.8 dB | tt | model | CI |
 
-The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. The datasheet gives every figure at every corner, the error budget, the corners where the specification's ranges cross and the mismatch runs, each with its run. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. That run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the column, exit 0: the one row that fails is the model's agreement at 500 kS/s.
+The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. The datasheet gives every figure at every corner, the error budget, the corners where the specification's ranges cross and the mismatch runs, each with its run. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. That run ended SIGNOFF PASS for the drawn array and for the column, exit 0. signoff/pending still holds the budget of CI time (191 CPU-minutes against 180), the read-back of one memory mismatch sample outside CI, and the layout rules that signoff cannot judge (a tool item, checked by the project's own test).
 
 ## Use
 
 On a fresh machine, from the project's root:
 
-| Command | What it does |
-|---|---|
-| `make sweep` | the main job: one transistor-level conversion sweep of the whole column at tt, printing code against popcount for every conversion |
-| `make check` | the tests (`make test`), then `signoff run` on each configuration in signoff/, then the pending list |
+| Command | What it does | Time |
+|---|---|---|
+| `.ci/run` | set-up and CI: installs what the project uses from the distribution (and KLayout's Python module if python3 lacks it), then runs `make check` | 34 minutes on 8 cores in the last CI run (about 3 hours on one core) |
+| `make sweep` | the main job: one transistor-level conversion run of the whole column at tt, 28 conversions at 500 kS/s, printed as a table headed "code against popcount", followed by signoff's rows for that run | about 9 minutes (conversion_500k at tt took 8.9 in the last CI run) |
+| `make check` | the tests (`make test`), then `signoff run` on each configuration in signoff/, then the pending list and the time of each bench | as `.ci/run` |
 
-`.ci/run` installs what the project uses from the distribution (and KLayout's Python module if python3 lacks it) and calls `make check`, which took 32 minutes on 8 cores in that run (191 CPU-minutes added up from the benches, over the budget of 180; doc/datasheet.rst tables each bench). To run one bench at one corner on one core while working: `signoff sim signoff/column.toml conversion_500k --corner tt -j 1`. `make netlists` and `make cases` remake the generated netlists and bench stimuli, which are committed. `make layout` draws the unit array into build/layout/cap_array.gds and `make doc/plots/cap_array.png` its picture. Outside CI, `make crossings` (about 58 CPU-minutes) runs each block's shortest bench where the specification's ranges cross, and `make mismatch` (about 370 CPU-minutes) the fixed-seed mismatch samples of the level sweep and the memory read; doc/datasheet.rst records both. `make leakage` runs the off-current bench of doc/failures.rst at ff_hot, tt and ss_cold. `python3 tools/plot_datasheet.py build/signoff/column` draws the datasheet's plot from a finished `signoff run` and needs matplotlib.
+`make sweep` keeps signoff's whole output in build/sweep_tt.log and prints each figure once: the table gives each conversion's popcount, code and error, and signoff's rows the code error, power, smallest margin and VREF term of the run. To run one bench at one corner on one core while working: `signoff sim signoff/column.toml conversion_500k --corner tt -j 1` (`-j 1` keeps it to one core; each ngspice run is one thread).
+
+`make netlists` and `make cases` remake the generated netlists and bench stimuli, which are committed. `make layout` draws the unit array into build/layout/cap_array.gds and `make doc/plots/cap_array.png` its picture. Outside CI, `make crossings` (about 58 CPU-minutes) runs each block's shortest bench where the specification's ranges cross, and `make mismatch` (about 370 CPU-minutes) the fixed-seed mismatch samples of the level sweep and the memory read; doc/datasheet.rst records both. `make model-records` runs the model over 100,000 fixed-seed random vectors for its transfer curve and code histogram. `make leakage` runs the off-current bench of doc/failures.rst at ff_hot, tt and ss_cold. `python3 tools/plot_datasheet.py build/signoff/column` draws the datasheet's plots from a finished `signoff run` and needs matplotlib.
 
 ## Tools
 
@@ -60,7 +63,7 @@ The project needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Ver
 |---|---|
 | spice/ | one block a file, hand-written, except cap_array.spice and stackcap_column.spice, which spice/write_netlists.tcl types out |
 | layout/ | cap_array.py, which draws the unit array from the kit's PCells, the plot of it, and rules.py, which measures LU.b and the wide-line spacing on the drawn array |
-| rtl/ | sar_control.sv, its clock gate and the cosimulation wrapper |
+| rtl/ | sar_control.sv, its clock gate, the cosimulation wrapper, and logic.f, the one list of the logic's sources |
 | model/ | column_model.sv, the real-number model of the column, and the testbench that runs it under sar_control over given or random vectors (bench/model.tcl drives both model benches) |
 | flow/ | the stock OpenROAD flow's configuration and constraints for sar_control, and run_flow.tcl, which runs it and reports routing, slack and power |
 | bench/ | plain ngspice decks, one a bench, and the shared harness |
