@@ -463,7 +463,7 @@ Read-back holds while the comparator's offset stays within the residue that a on
 CI time
 ~~~~~~~
 
-Each whole-column bench gives ``.tran`` its maximum step (10 ns; 40 ns at 50 kS/s, where 72 of every 80 cycles are idle), runs the conversion and memory benches under gear at ``reltol=1e-3`` with the KLU solver and VDD straight from its source (behind 1 ohm, the Newton iterates of node VDD flipped every bitcell at once or stopped runs; the trapezoidal rule rang; doc/failures.rst), and simulates every level once from fixed-seed patterns plus the all-ones and history cases, 28 conversions at 500 kS/s and 1 MS/s. The comparator's offset is one bisection of 11 decisions after a polarity step. In four conversions at tt, before the array was drawn, the maximum step of 10 ns took 165 s against 190 s without it, with the same codes and a power of 0.50697 uW against 0.50653 uW; ``reltol=1e-3`` then took 90 s against 165 s at 1e-4, with a smallest margin of 0.39765 LSB against 0.39750 LSB and a power of 0.50549 uW against 0.50697 uW. ngspice bounds a capacitor's truncation error by reltol times the larger of its charge and ``chgtol`` (1e-14 C by default), so on the femtofarad nodes the bound is set by chgtol alone; at ``chgtol=3e-15`` the whole-column runs took 15 % to 30 % longer and gave smallest margins 0.004 LSB higher at tt (0.4612 against 0.4572 LSB at 500 kS/s, 0.4614 against 0.4574 LSB at 50 kS/s; 0.4615 LSB at ``chgtol=1e-15``), with the same codes and powers within 0.4 % (copies of the CI run folders of commit bae91fd, 2026-12-26). The benches keep the default, so the margins that they print are about 0.004 LSB low.
+Each whole-column bench gives ``.tran`` its maximum step (10 ns; 40 ns at 50 kS/s, where 72 of every 80 cycles are idle), runs the conversion and memory benches under gear at ``reltol=1e-3`` with the KLU solver and VDD straight from its source (behind 1 ohm, the Newton iterates of node VDD flipped every bitcell at once or stopped runs; the trapezoidal rule rang; doc/failures.rst), and simulates every level once from fixed-seed patterns plus the all-ones and history cases, 28 conversions at 500 kS/s and 1 MS/s. The comparator's offset is one bisection of 11 decisions after a polarity step. In four conversions at tt, before the array was drawn, the maximum step of 10 ns took 165 s against 190 s without it, with the same codes and a power of 0.50697 uW against 0.50653 uW; ``reltol=1e-3`` then took 90 s against 165 s at 1e-4, with a smallest margin of 0.39765 LSB against 0.39750 LSB and a power of 0.50549 uW against 0.50697 uW. ngspice bounds a capacitor's truncation error by reltol times the larger of its charge and ``chgtol`` (1e-14 C by default), so on the femtofarad nodes the bound is set by chgtol alone; at ``chgtol=3e-15`` the whole-column runs took 15 % to 38 % longer and gave smallest margins 0.004 LSB higher at tt (0.4612 against 0.4572 LSB at 500 kS/s, 0.4614 against 0.4574 LSB at 50 kS/s; 0.4615 LSB at ``chgtol=1e-15``), with the same codes and powers within 0.4 % (copies of the CI run folders of commit bae91fd, 2026-12-26). The benches keep the default, so the margins that they print are about 0.004 LSB low.
 
 The table gives the time of each run in the CI run of 2026-12-26 at commit 6766589, read from the run folders by tools/bench_times.tcl, which ``make signoff`` prints last. Each bench's ``minutes`` in signoff/column.toml is at least twice its longest time here.
 
