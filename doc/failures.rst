@@ -313,7 +313,7 @@ Fix: the whole-column benches, the model's line bench and the droop bench feed V
 - the bench model at tt with the present benches (``signoff sim signoff/column.toml model --corner tt -j 1``, 2026-12-26): the column converted all 17 levels exactly at both speeds, and the model agreed within 0.018 LSB at 500 kS/s and 0.023 LSB at 50 kS/s (model_agreement, limit 0.5 LSB);
 - tt sample 5 and ss_cold sample 9 of the 500 kS/s mismatch sweep, which had stopped with "Timestep too small" at 29.5 us and 63.3 us: both ran through with every code right, smallest margins 0.4277 and 0.4418 LSB, in 9.5 and 9.7 minutes against 9.5 for the nominal deck beside them.
 
-Tried beside it: a tighter charge tolerance. ngspice bounds a capacitor's truncation error by its reltol times the larger of its charge and ``chgtol`` (1e-14 C by default), more than a bitcell node of about 1.5 fF holds at 1.2 V, so no bound of that kind applies to a cell. At ``chgtol=3e-15`` the same three decks ran through too (model deck cut at 29.6 us; the two mismatch samples with the same codes and margins within 0.0001 LSB of the direct supply), but the whole-column runs took 15 % (50 kS/s) to 28 to 38 % (memory, 1 MS/s, 500 kS/s; memory and 1 MS/s measured with a 20 ns maximum step) longer, which CI's budget does not hold; at tt it moved the smallest margin of conversion_500k from 0.4572 to 0.4612 LSB and of conversion_50k from 0.4574 to 0.4614 LSB, and ``chgtol=1e-15`` gave 0.4615 LSB at 500 kS/s.
+Tried beside it: a tighter charge tolerance. ngspice bounds a capacitor's truncation error by its reltol times the larger of its charge and ``chgtol`` (1e-14 C by default), so on a bitcell node of about 1.5 fF, whose whole charge at 1.2 V is below chgtol, the bound is set by chgtol alone. At ``chgtol=3e-15`` the same three decks ran through too (model deck cut at 29.6 us; the two mismatch samples with the same codes and margins within 0.0001 LSB of the direct supply), but the whole-column runs took 15 % (50 kS/s) to 28 to 38 % (memory, 1 MS/s, 500 kS/s; memory and 1 MS/s measured with a 20 ns maximum step) longer, which CI's budget does not hold; at tt it moved the smallest margin of conversion_500k from 0.4572 to 0.4612 LSB and of conversion_50k from 0.4574 to 0.4614 LSB, and ``chgtol=1e-15`` gave 0.4615 LSB at 500 kS/s.
 
 The model bench's time counted from the compiled logic
 ------------------------------------------------------
