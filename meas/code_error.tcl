@@ -90,12 +90,13 @@ proc code_error::conversions {wave threshold} {
     return $codes
 }
 
-proc code_error::write_table {path rows} {
+# a csv table with one line a conversion; margin.tcl writes its table through this too
+proc code_error::write_table {path rows {header {index n code error label}}} {
     package require csv
     if {[catch {open $path w} channel]} {
         error "cannot write table $path: $channel"
     }
-    puts $channel [csv::join {index n code error label}]
+    puts $channel [csv::join $header]
     foreach row $rows {
         puts $channel [csv::join $row]
     }

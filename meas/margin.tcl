@@ -118,19 +118,6 @@ proc margin::slope {found} {
     expr {$product / $square}
 }
 
-# one line a conversion: its level, the margin at its closest decision and that decision's trial bit
-proc margin::write_table {path rows} {
-    package require csv
-    if {[catch {open $path w} channel]} {
-        error "cannot write table $path: $channel"
-    }
-    puts $channel [csv::join {index n margin_lsb decision label}]
-    foreach row $rows {
-        puts $channel [csv::join $row]
-    }
-    close $channel
-}
-
 proc margin::main {arguments} {
     set options [options $arguments]
     set levels [code_error::levels [dict get $options levels] 0]
@@ -190,7 +177,8 @@ proc margin::main {arguments} {
     set lsb_mean [expr {$lsb_sum / $index}]
 
     if {[dict exists $options table]} {
-        write_table [dict get $options table] $rows
+        # one line a conversion: its level, the margin at its closest decision and that decision's trial bit
+        code_error::write_table [dict get $options table] $rows {index n margin_lsb decision label}
     }
 
     lassign $worst margin conversion trial level
