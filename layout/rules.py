@@ -41,37 +41,43 @@ WIDE_LINE_RULES = [
 CIRCLE_POINTS = 256
 
 
-class Unreadable(Exception):
+class Refused(Exception):
     pass
 
 
 def load(path, cell_name):
     if not os.path.isfile(path):
-        raise Unreadable(f"{path} does not exist")
+        raise Refused(f"{path} does not exist")
     layout = db.Layout()
     try:
         layout.read(path)
     except RuntimeError as error:
-        raise Unreadable(f"cannot read {path}: {error}") from None
+        raise Refused(f"cannot read {path}: {error}") from None
     if cell_name:
         cell = layout.cell(cell_name)
         if cell is None:
-            raise Unreadable(f"{path} has no cell {cell_name}")
+            raise Refused(f"{path} has no cell {cell_name}")
     else:
         tops = layout.top_cells()
         if len(tops) != 1:
             names = ", ".join(top.name for top in tops) or "none"
-            raise Unreadable(f"{path} must have exactly one top cell, not {len(tops)} ({names}); name one with --cell")
+            raise Refused(f"{path} must have exactly one top cell, not {len(tops)} ({names}); name one with --cell")
         cell = tops[0]
     return layout, cell
 
 
-def shapes(layout, cell, name):
-    layer, datatype = LAYERS[name]
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
+def read_layers(layout, cell, absent):
+    found = {}
+    for name, (layer, datatype) in LAYERS.items():
+        index = layout.find_layer(layer, datatype)
+        region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+        if region.is_empty() and name not in absent:
+            raise Refused(f"cell {cell.name} has no shape on {name} ({layer}/{datatype}); "
+                          "name a layer that the cell does not draw with --absent")
+        if not region.is_empty() and name in absent:
+            raise Refused(f"{name} is named absent, but cell {cell.name} has shapes on it")
+        found[name] = region
+    return found
 
 
 def circle(radius):
@@ -88,32 +94,29 @@ def uncovered(area, ties, radius):
     return area - reach
 
 
-def latch_up(layout, cell):
-    grid = layout.dbu
-    layer = {name: shapes(layout, cell, name) for name in LAYERS}
-
+def latch_up(layer, grid, extent):
     # derivations as in the kit's deck
-    extent = db.Region(cell.bbox())
     edge_ring = layer["digisub"] - layer["digisub"].sized(-1)
     pwell = extent - layer["PWell_block"] - layer["NWell"] - edge_ring
     n_plus = (layer["Activ"] - (layer["pSD"] + layer["nSD_block"])) & pwell
     ties = (layer["Activ"] & layer["pSD"]) & pwell
 
-    figures = {"n_plus_areas": n_plus.count(), "substrate_ties": ties.count()}
+    # with no N+ area or no tie the rule has nothing to measure, which points to a wrong layer
     if n_plus.is_empty():
-        figures.update(lu_b_worst_um=0.0, lu_b_violations=0)
-        return figures
+        raise Refused("no N+ area outside a well, so LU.b measures nothing")
+    if ties.is_empty():
+        raise Refused("no substrate tie, so every N+ area is out of LU.b's reach")
+    figures = {"n_plus_areas": n_plus.count(), "substrate_ties": ties.count()}
 
     # the kit's deck flags only an N+ area that no tie reaches at all, whereas the
     # rule holds for every part of it, so the part beyond reach is measured here
     limit = round(TIE_DISTANCE_UM / grid)
     figures["lu_b_violations"] = n_plus.interacting(uncovered(n_plus, ties, limit)).count()
 
+    # the inscribed circle reaches cos(pi / CIRCLE_POINTS) of its radius, so the bound is widened by that
     box = (n_plus + ties).bbox()
-    high = math.ceil(math.hypot(box.width(), box.height())) + 1
-    if ties.is_empty() or not uncovered(n_plus, ties, high).is_empty():
-        figures["lu_b_worst_um"] = math.inf
-        return figures
+    reach = math.cos(math.pi / CIRCLE_POINTS)
+    high = math.ceil(math.hypot(box.width(), box.height()) / reach) + 1
 
     # smallest radius that covers every part, to one grid step
     low = 0
@@ -127,13 +130,12 @@ def latch_up(layout, cell):
     return figures
 
 
-def wide_lines(layout, cell):
-    grid = layout.dbu
+def wide_lines(layer, grid):
     figures = {}
     for rule, name, width, run, space in WIDE_LINE_RULES:
-        metal = shapes(layout, cell, name)
+        metal = layer[name]
         if name == "TopMetal2":
-            wide = metal - shapes(layout, cell, "IND")
+            wide = metal - layer["IND"]
         else:
             wide = metal
         half = round(width / 2 / grid)
@@ -153,18 +155,28 @@ def main():
     parser = argparse.ArgumentParser(description="LU.b and wide-line spacing on a GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure, by default the only top cell")
+    parser.add_argument("--absent", action="append", default=[], metavar="LAYER[,LAYER]",
+                        help="layers that the cell does not draw; every other layer read must hold shapes")
     arguments = parser.parse_args()
+    absent = {name for names in arguments.absent for name in names.split(",") if name}
+    unknown = sorted(absent - LAYERS.keys())
+    if unknown:
+        print(f"rules: --absent names {', '.join(unknown)}, not a layer that the rules read "
+              f"({', '.join(LAYERS)})", file=sys.stderr)
+        return 1
 
+    # every figure is worked out before the first is printed, so a refusal leaves none
     try:
         layout, cell = load(arguments.gds, arguments.cell)
-    except Unreadable as error:
+        layer = read_layers(layout, cell, absent)
+        figures = latch_up(layer, layout.dbu, db.Region(cell.bbox()))
+        figures.update(wide_lines(layer, layout.dbu))
+    except Refused as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1
 
-    figures = latch_up(layout, cell)
-    figures.update(wide_lines(layout, cell))
     for name, value in figures.items():
-        if isinstance(value, float) and math.isfinite(value):
+        if isinstance(value, float):
             value = f"{value:.3f}"
         print(f"{name} = {value}")
     return 0

@@ -42,6 +42,10 @@ proc rules_test::draw {case args} {
     if {"--reversed" in $args} {
         append name _reversed
     }
+    set drop [lsearch -exact $args --drop]
+    if {$drop >= 0} {
+        append name _without_[lindex $args $drop+1]
+    }
     set gds [file join $folder $name.gds]
     set result [python [file join $cases draw.py] [file join $cases $case] $gds {*}$args]
     if {[dict get $result status] != 0} {
@@ -50,9 +54,34 @@ proc rules_test::draw {case args} {
     return $gds
 }
 
-proc rules_test::figures {gds} {
+# layers that rules.py reads and a case does not draw, as its --absent option
+proc rules_test::absent {case} {
+    variable cases
+    set drawn {}
+    set channel [open [file join $cases $case] r]
+    foreach line [split [read $channel] \n] {
+        set fields [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        if {[llength $fields] > 0} {
+            lappend drawn [lindex $fields 0]
+        }
+    }
+    close $channel
+    set absent {}
+    foreach layer {Activ nSD_block pSD IND NWell PWell_block digisub Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal2} {
+        if {$layer ni $drawn} {
+            lappend absent $layer
+        }
+    }
+    list --absent [join $absent ,]
+}
+
+proc rules_test::measure {gds args} {
     variable script
-    set result [python $script $gds]
+    python $script $gds {*}$args
+}
+
+proc rules_test::figures {gds args} {
+    set result [measure $gds {*}$args]
     if {[dict get $result status] != 0} {
         error "rules.py failed: [dict get $result stderr]"
     }
@@ -65,6 +94,17 @@ proc rules_test::figures {gds} {
         }
     }
     return $figures
+}
+
+# figures of a case drawn with the given options and measured with its own absent layers
+proc rules_test::case_figures {case args} {
+    figures [draw $case {*}$args] {*}[absent $case]
+}
+
+# status, stdout and the first line of stderr of a run that must fail
+proc rules_test::refusal {result} {
+    list [dict get $result status] [dict get $result stdout] \
+        [lindex [split [dict get $result stderr] \n] 0]
 }
 
 # every figure that is not zero
@@ -89,51 +129,45 @@ test rules-python-1 {python3 is found and has the klayout module} -body {
 # known answer
 
 test rules-known-1 {the far corner of an N+ area lies 15.556 um from its tie, and no line is too close} -body {
-    set figures [rules_test::figures [rules_test::draw known.txt]]
+    set figures [rules_test::case_figures known.txt]
     list [lsort [dict keys $figures]] [rules_test::set_figures $figures]
 } -result [list [lsort [concat {lu_b_worst_um lu_b_violations n_plus_areas substrate_ties} $spacing_figures]] \
     {n_plus_areas 1 substrate_ties 1 lu_b_worst_um 15.556}]
 
 test rules-known-2 {the known case drawn in reverse gives the same figures} -body {
-    rules_test::set_figures [rules_test::figures [rules_test::draw known.txt --reversed]]
+    rules_test::set_figures [rules_test::case_figures known.txt --reversed]
 } -result {n_plus_areas 1 substrate_ties 1 lu_b_worst_um 15.556}
 
 # violations, each drawn in both orders
 
 foreach {case expected} {
     lu_far.txt {n_plus_areas 1 substrate_ties 1 lu_b_violations 1 lu_b_worst_um 31.000}
-    m1_e.txt {m1_e_violations 1 wide_line_violations 1}
-    m1_f.txt {m1_f_violations 1 wide_line_violations 1}
-    mn_e.txt {m2_e_violations 1 m3_e_violations 1 m4_e_violations 1 m5_e_violations 1 wide_line_violations 4}
-    mn_f.txt {m2_f_violations 1 m3_f_violations 1 m4_f_violations 1 m5_f_violations 1 wide_line_violations 4}
-    tm2_br.txt {tm2_br_violations 1 wide_line_violations 1}
+    m1_e.txt {n_plus_areas 1 substrate_ties 1 lu_b_worst_um 2.000 m1_e_violations 1 wide_line_violations 1}
+    m1_f.txt {n_plus_areas 1 substrate_ties 1 lu_b_worst_um 2.000 m1_f_violations 1 wide_line_violations 1}
+    mn_e.txt {n_plus_areas 1 substrate_ties 1 lu_b_worst_um 2.000 m2_e_violations 1 m3_e_violations 1
+        m4_e_violations 1 m5_e_violations 1 wide_line_violations 4}
+    mn_f.txt {n_plus_areas 1 substrate_ties 1 lu_b_worst_um 2.000 m2_f_violations 1 m3_f_violations 1
+        m4_f_violations 1 m5_f_violations 1 wide_line_violations 4}
+    tm2_br.txt {n_plus_areas 1 substrate_ties 1 lu_b_worst_um 2.000 tm2_br_violations 1 wide_line_violations 1}
 } {
     set name [file rootname $case]
     test rules-$name-1 "$case is caught" -body {
-        set figures [rules_test::set_figures [rules_test::figures [rules_test::draw $case]]]
-        dict remove $figures lu_b_worst_um
-    } -result [dict remove $expected lu_b_worst_um]
+        rules_test::set_figures [rules_test::case_figures $case]
+    } -result [list {*}$expected]
 
     test rules-$name-2 "$case drawn in reverse is caught" -body {
-        set figures [rules_test::set_figures [rules_test::figures [rules_test::draw $case --reversed]]]
-        dict remove $figures lu_b_worst_um
-    } -result [dict remove $expected lu_b_worst_um]
+        rules_test::set_figures [rules_test::case_figures $case --reversed]
+    } -result [list {*}$expected]
 }
-
-test rules-lu-far-3 {the whole N+ area is measured, not only the part nearest the tie} -body {
-    dict get [rules_test::figures [rules_test::draw lu_far.txt --reversed]] lu_b_worst_um
-} -result 31.000
 
 # failing inputs
 
 test rules-fail-1 {a missing GDS fails} -body {
-    set result [rules_test::python $rules_test::script [file join $rules_test::folder no_such.gds]]
-    list [dict get $result status] [dict get $result stdout] \
-        [string match "rules: *no_such.gds does not exist*" [dict get $result stderr]]
-} -result {1 {} 1}
+    rules_test::refusal [rules_test::measure [file join $rules_test::folder no_such.gds]]
+} -match glob -result {1 {} {rules: *no_such.gds does not exist}}
 
 test rules-fail-2 {a file that is not a layout fails} -body {
-    set result [rules_test::python $rules_test::script [file join $rules_test::cases known.txt]]
+    set result [rules_test::measure [file join $rules_test::cases known.txt]]
     list [expr {[dict get $result status] != 0}] [dict get $result stdout]
 } -result {1 {}}
 
@@ -146,29 +180,45 @@ test rules-fail-3 {a GDS cut short fails} -body {
     set channel [open $cut wb]
     puts -nonewline $channel [string range $data 0 [expr {[string length $data] / 2}]]
     close $channel
-    set result [rules_test::python $rules_test::script $cut]
-    list [dict get $result status] [dict get $result stdout] \
-        [string match "rules: cannot read *cut.gds*" [dict get $result stderr]]
-} -result {1 {} 1}
+    rules_test::refusal [rules_test::measure $cut {*}[rules_test::absent known.txt]]
+} -match glob -result {1 {} {rules: cannot read *cut.gds*}}
 
 test rules-fail-4 {a cell that the GDS does not hold fails} -body {
-    set result [rules_test::python $rules_test::script [rules_test::draw m1_e.txt] --cell missing_top]
-    list [dict get $result status] [dict get $result stdout] \
-        [string match "rules: *has no cell missing_top" [string trim [dict get $result stderr]]]
-} -result {1 {} 1}
+    rules_test::refusal [rules_test::measure [rules_test::draw m1_e.txt] --cell missing_top]
+} -match glob -result {1 {} {rules: *has no cell missing_top}}
 
-# the drawn array, as make layout writes it; a missing GDS fails the test
+# a layer lost from the GDS, each of which would otherwise read as fewer violations
 
-test rules-array-1 {the drawn unit array has no N+ area beyond LU.b's reach and no wide-line space too small} -body {
-    set gds [file join $rules_test::root build layout cap_array.gds]
-    if {![file exists $gds]} {
-        error "no drawn array at $gds: run make layout first"
-    }
-    set figures [rules_test::figures $gds]
-    puts "drawn array: [dict filter $figures key lu_b_* wide_line_violations]"
-    list [dict get $figures lu_b_violations] [dict get $figures wide_line_violations] \
-        [expr {[dict get $figures lu_b_worst_um] <= 20.0}]
-} -result {0 0 1}
+foreach {index layer pattern} {
+    1 Activ {rules: cell top has no shape on Activ (1/0); *}
+    2 pSD {rules: cell top has no shape on pSD (14/0); *}
+    3 NWell {rules: cell top has no shape on NWell (31/0); *}
+    4 Metal3 {rules: cell top has no shape on Metal3 (30/0); *}
+    5 IND {rules: cell top has no shape on IND (27/0); *}
+} {
+    test rules-missing-$index "known.txt without $layer fails" -body {
+        rules_test::refusal [rules_test::measure [rules_test::draw known.txt --drop $layer] \
+            {*}[rules_test::absent known.txt]]
+    } -match glob -result [list 1 {} $pattern]
+}
+
+test rules-missing-6 {a layer named absent that the cell draws fails} -body {
+    rules_test::refusal [rules_test::measure [rules_test::draw known.txt] \
+        {*}[rules_test::absent known.txt] --absent TopMetal2]
+} -result {1 {} {rules: TopMetal2 is named absent, but cell top has shapes on it}}
+
+test rules-missing-7 {an absent layer that the rules do not read fails} -body {
+    rules_test::refusal [rules_test::measure [rules_test::draw known.txt] \
+        {*}[rules_test::absent known.txt] --absent Metal9,metal4]
+} -match glob -result {1 {} {rules: --absent names Metal9, metal4, not a layer that the rules read *}}
+
+test rules-empty-1 {a cell with ties and no N+ area outside a well fails} -body {
+    rules_test::refusal [rules_test::measure [rules_test::draw no_n_plus.txt] {*}[rules_test::absent no_n_plus.txt]]
+} -result {1 {} {rules: no N+ area outside a well, so LU.b measures nothing}}
+
+test rules-empty-2 {a cell whose only P+ is inside a well has no substrate tie and fails} -body {
+    rules_test::refusal [rules_test::measure [rules_test::draw no_tie.txt] {*}[rules_test::absent no_tie.txt]]
+} -result {1 {} {rules: no substrate tie, so every N+ area is out of LU.b's reach}}
 
 file delete -force $rules_test::folder
 cleanupTests

@@ -41,9 +41,10 @@ def main():
     parser.add_argument("case")
     parser.add_argument("gds")
     parser.add_argument("--reversed", action="store_true", help="draw the boxes last to first")
+    parser.add_argument("--drop", choices=LAYERS, help="leave out every box of one layer")
     arguments = parser.parse_args()
 
-    drawn = boxes(arguments.case)
+    drawn = [box for box in boxes(arguments.case) if box[0] != arguments.drop]
     if arguments.reversed:
         drawn.reverse()
 
