@@ -1,7 +1,5 @@
 namespace eval array_caps {
     variable usage "usage: tclsh array_caps.tcl --netlist FILE --log FILE --vdd VOLTS --vref VOLTS"
-    # charge of one unit at vref, the scale of the coupling sum
-    variable unit_charge_fc 3.86
     variable rows 16
     variable largest_code 17
 }
@@ -223,7 +221,6 @@ proc array_caps::units {devices} {
 }
 
 proc array_caps::main {arguments} {
-    variable unit_charge_fc
     variable rows
     variable largest_code
     set options [options $arguments]
@@ -243,11 +240,11 @@ proc array_caps::main {arguments} {
     }
     set beside [expr {$beside / $rows * 1e15}]
     set offset_plate [dict get $units offset]
-    set unit_charge [expr {[dict get $log cmim_unit_ff] + $beside}]
-    set offset_charge [expr {[dict get $log cmim_offset_ff] + [coupling $pairs $offset_plate CL] * 1e15}]
+    set unit_ff [expr {[dict get $log cmim_unit_ff] + $beside}]
+    set offset_ff [expr {[dict get $log cmim_offset_ff] + [coupling $pairs $offset_plate CL] * 1e15}]
     lappend figures unit_bottom_plate_ff [expr {$bottom / $rows * 1e15}]
     lappend figures unit_beside_mim_ff $beside
-    lappend figures offset_ratio [expr {$offset_charge / $unit_charge}]
+    lappend figures offset_ratio [expr {$offset_ff / $unit_ff}]
 
     # floating plates against each other and against their own row
     # junctions on the plate are not in the netlist, so the total is a little low and both figures a little high
@@ -311,7 +308,11 @@ proc array_caps::main {arguments} {
         }
         set worst [expr {max($worst, $dac_fc)}]
     }
-    lappend figures coupling_sum_lsb [expr {($rows_fc + $worst) / $unit_charge_fc}]
+    # one LSB is the charge of the lone unit at the corner's reference. The coupling beside
+    # the MIM is left out of it, so the sum reads a little high.
+    set unit_charge [expr {[dict get $log cmim_unit_ff] * $vref}]
+    lappend figures unit_charge_fc $unit_charge
+    lappend figures coupling_sum_lsb [expr {($rows_fc + $worst) / $unit_charge}]
 
     foreach {name value} $figures {
         puts [format "%s = %.6g" $name $value]

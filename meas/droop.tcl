@@ -1,7 +1,7 @@
-source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] margin.tcl]
 
 namespace eval droop {
-    variable usage "usage: tclsh droop.tcl --wave FILE --windows FILE"
+    variable usage "usage: tclsh droop.tcl --wave FILE --windows FILE --vdd VOLTS"
 }
 
 proc droop::options {arguments} {
@@ -14,14 +14,20 @@ proc droop::options {arguments} {
         switch -- $name {
             --wave    { dict set options wave $value }
             --windows { dict set options windows $value }
+            --vdd     { dict set options vdd $value }
             default   { error "unknown option $name\n$usage" }
         }
     }
-    foreach name {wave windows} {
+    foreach name {wave windows vdd} {
         if {![dict exists $options $name]} {
             error "--$name is required\n$usage"
         }
     }
+    set vdd [dict get $options vdd]
+    if {![wave::number? $vdd] || [wave::to_number $vdd] <= 0} {
+        error "--vdd must be a positive number of volts, not $vdd"
+    }
+    dict set options vdd [wave::to_number $vdd]
     return $options
 }
 
@@ -74,6 +80,7 @@ proc droop::main {arguments} {
     set times [wave::times $wave]
     set line [wave::column $wave cl]
     set replica [wave::column $wave rl]
+    set undecided [margin::undecided $wave [expr {[dict get $options vdd] / 2.0}]]
 
     set results {}
     foreach window $windows {
@@ -117,6 +124,7 @@ proc droop::main {arguments} {
     puts "droop_rl_worst_window = [expr {$worst(1) + 1}]"
     puts "lsb_mv = [wave::plain [expr {[lindex $results $worst(0) 2] * 1e3}]]"
     puts "windows = [llength $results]"
+    puts "undecided = $undecided"
     set index 0
     foreach result $results {
         incr index

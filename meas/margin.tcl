@@ -38,7 +38,7 @@ proc margin::options {arguments {usage {}}} {
     return $options
 }
 
-# one list of {time code residue vref} for each complete valid pulse
+# one list of {time code residue} for each complete valid pulse
 proc margin::decisions {wave threshold} {
     variable trials
     set times [wave::times $wave]
@@ -50,7 +50,6 @@ proc margin::decisions {wave threshold} {
     }
     set line [wave::column $wave cl]
     set replica [wave::column $wave rl]
-    set reference [wave::column $wave vref]
 
     set pulses [dict get [wave::pulses $times $valid $threshold] pulses]
     set rises [wave::rises $times $clock $threshold]
@@ -69,7 +68,7 @@ proc margin::decisions {wave threshold} {
                     set code [expr {2 * $code + $high}]
                 }
                 set residue [expr {[wave::at $times $line $time] - [wave::at $times $replica $time]}]
-                lappend found [list $time $code $residue [wave::at $times $reference $time]]
+                lappend found [list $time $code $residue]
             }
         }
         lappend conversions $found
@@ -118,12 +117,39 @@ proc margin::slope {found} {
     expr {$product / $square}
 }
 
+# evaluations in which neither latch output crossed the threshold
+proc margin::undecided {wave threshold} {
+    llength [lsearch -all -exact -integer -index 2 [wave::evaluations $wave $threshold] 0]
+}
+
+# the mean of V(VREF) - VREF from each decision's clock rise to the latch's decision, or to the
+# clock's fall when it did not decide, which is the part of the cycle that the comparator integrates
+proc margin::reference_errors {wave threshold vref conversions} {
+    set times [wave::times $wave]
+    set reference [wave::column $wave vref]
+    set ends [dict create]
+    foreach evaluation [wave::evaluations $wave $threshold] {
+        lassign $evaluation rise end
+        dict set ends $rise $end
+    }
+    set errors {}
+    foreach found $conversions {
+        set offsets {}
+        foreach decision $found {
+            set rise [lindex $decision 0]
+            lappend offsets [expr {[wave::mean $times $reference $rise [dict get $ends $rise]] - $vref}]
+        }
+        lappend errors $offsets
+    }
+    return $errors
+}
+
 proc margin::main {arguments} {
     set options [options $arguments]
     set levels [code_error::levels [dict get $options levels] 0]
     set wave [wave::read [dict get $options wave]]
-    set reference [dict get $options vref]
-    set conversions [decisions $wave [expr {[dict get $options vdd] / 2.0}]]
+    set threshold [expr {[dict get $options vdd] / 2.0}]
+    set conversions [decisions $wave $threshold]
 
     if {[llength $conversions] != [llength $levels]} {
         error "[dict get $options wave] has [llength $conversions] complete valid pulses but [dict get $options levels] lists [llength $levels] conversions"
@@ -131,6 +157,8 @@ proc margin::main {arguments} {
     if {[llength [concat {*}$conversions]] == 0} {
         error "[dict get $options wave] has no decision (no cmpclk rise inside a conversion)"
     }
+    set undecided [undecided $wave $threshold]
+    set references [reference_errors $wave $threshold [dict get $options vref] $conversions]
 
     set worst {}
     set worst_reference {}
@@ -138,7 +166,7 @@ proc margin::main {arguments} {
     set lsb_sum 0.0
     set count 0
     set index 0
-    foreach found $conversions entry $levels {
+    foreach found $conversions entry $levels offsets $references {
         set level [lindex $entry 0]
         if {[llength $found] != 5} {
             error "conversion $index ([lindex $entry 1]) has [llength $found] cmpclk rises, expected 5"
@@ -147,12 +175,15 @@ proc margin::main {arguments} {
         if {$lsb eq {} || $lsb == 0} {
             error "conversion $index ([lindex $entry 1]) gives no slope of CL - RL against the trial code"
         }
-        set lsb_sum [expr {$lsb_sum + abs($lsb)}]
+        if {$lsb < 0} {
+            error "conversion $index ([lindex $entry 1]) gives a negative slope of CL - RL against the trial code ([wave::plain [expr {$lsb * 1e3}]] mV), so CL and RL are swapped"
+        }
+        set lsb_sum [expr {$lsb_sum + $lsb}]
 
         set trial 4
         set closest {}
-        foreach decision $found {
-            lassign $decision time code residue voltage
+        foreach decision $found offset $offsets {
+            lassign $decision time code residue
             if {$code <= $level} {
                 set margin [expr {-$residue / $lsb}]
             } else {
@@ -164,7 +195,6 @@ proc margin::main {arguments} {
             if {$closest eq {} || $margin < [lindex $closest 0]} {
                 set closest [list $margin $trial]
             }
-            set offset [expr {$voltage - $reference}]
             if {$worst_reference eq {} || abs($offset) > abs($worst_reference)} {
                 set worst_reference $offset
             }
@@ -188,6 +218,7 @@ proc margin::main {arguments} {
     puts "margin_level = $level"
     puts "lsb_mv = [wave::plain [expr {$lsb_mean * 1e3}]]"
     puts "decisions = $count"
+    puts "undecided = $undecided"
     puts "vref_error_mv = [wave::plain [expr {$worst_reference * 1e3}]]"
     puts "vref_term_lsb = [wave::plain [expr {abs($worst_reference) / $lsb_mean}]]"
 }

@@ -118,14 +118,13 @@ proc wave::times {wave} {
     lindex [dict get $wave columns] 0
 }
 
-proc wave::at {times values time} {
+# last sample at or before a time inside the wave
+proc wave::index {times time} {
     set first [lindex $times 0]
     set last [lindex $times end]
     if {$time < $first || $time > $last} {
         error "time $time is outside the wave ($first to $last)"
     }
-
-    # last index whose time is at or before the request
     set low 0
     set high [expr {[llength $times] - 1}]
     while {$low < $high} {
@@ -136,6 +135,11 @@ proc wave::at {times values time} {
             set high [expr {$middle - 1}]
         }
     }
+    return $low
+}
+
+proc wave::at {times values time} {
+    set low [index $times $time]
     if {$low == [llength $times] - 1} {
         return [lindex $values $low]
     }
@@ -148,6 +152,30 @@ proc wave::at {times values time} {
         return $v1
     }
     expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}
+}
+
+# mean of a signal from one time to another, integrated exactly between samples
+proc wave::mean {times values from to} {
+    if {$to < $from} {
+        error "window from $from to $to runs backwards"
+    }
+    set v0 [at $times $values $from]
+    if {$to == $from} {
+        return $v0
+    }
+    set v1 [at $times $values $to]
+    set t0 $from
+    set area 0.0
+    set count [llength $times]
+    for {set k [expr {[index $times $from] + 1}]} {$k < $count && [lindex $times $k] < $to} {incr k} {
+        set t1 [lindex $times $k]
+        set value [lindex $values $k]
+        set area [expr {$area + ($v0 + $value) * ($t1 - $t0) / 2.0}]
+        set t0 $t1
+        set v0 $value
+    }
+    set area [expr {$area + ($v0 + $v1) * ($to - $t0) / 2.0}]
+    expr {$area / ($to - $from)}
 }
 
 proc wave::crossing {t0 v0 t1 v1 threshold} {
@@ -200,6 +228,74 @@ proc wave::rises {times values threshold} {
         set v0 $v1
     }
     return $rises
+}
+
+proc wave::falls {times values threshold} {
+    set falls {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$v1 <= $threshold && $v0 > $threshold} {
+            lappend falls [crossing $t0 $v0 $t1 $v1 $threshold]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $falls
+}
+
+# first rising crossing from one time up to another, or {} when there is none
+proc wave::first_rise {times values threshold from to} {
+    set t0 $from
+    set v0 [at $times $values $from]
+    set count [llength $times]
+    for {set k [expr {[index $times $from] + 1}]} {$k < $count && $t0 < $to} {incr k} {
+        set t1 [lindex $times $k]
+        set v1 [lindex $values $k]
+        if {$v0 <= $threshold && $v1 > $threshold} {
+            set time [crossing $t0 $v0 $t1 $v1 $threshold]
+            if {$time <= $to} {
+                return $time
+            }
+            return {}
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return {}
+}
+
+# comparator evaluations, each from a cmpclk rise to its next fall or to the end of the wave, as
+# {rise end decided}. The end is the first crossing of out_p or out_n when one of them crosses.
+# An output that is already high at the rise has not decided.
+proc wave::evaluations {wave threshold} {
+    set times [times $wave]
+    set clock [column $wave cmpclk]
+    set outputs [list [column $wave out_p] [column $wave out_n]]
+    set falls [falls $times $clock $threshold]
+    set evaluations {}
+    foreach rise [rises $times $clock $threshold] {
+        set end [lindex $times end]
+        foreach fall $falls {
+            if {$fall > $rise} {
+                set end $fall
+                break
+            }
+        }
+        set decision {}
+        foreach values $outputs {
+            set time [first_rise $times $values $threshold $rise $end]
+            if {$time ne {} && ($decision eq {} || $time < $decision)} {
+                set decision $time
+            }
+        }
+        if {$decision eq {}} {
+            lappend evaluations [list $rise $end 0]
+        } else {
+            lappend evaluations [list $rise $decision 1]
+        }
+    }
+    return $evaluations
 }
 
 proc wave::plain {value} {

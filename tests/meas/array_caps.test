@@ -20,6 +20,22 @@ proc near {figures expected} {
     return $misses
 }
 
+# a copy of a case in the system's temporary folder with one text replaced
+proc variant {name old new} {
+    set channel [open [file join $::folder $name] r]
+    set text [read $channel]
+    close $channel
+    if {[string first $old $text] < 0} {
+        error "$name has no '$old'"
+    }
+    set channel [file tempfile path $name]
+    puts -nonewline $channel [string map [list $old $new] $text]
+    close $channel
+    lappend ::variants $path
+    return $path
+}
+set variants {}
+
 # known answer
 
 test array-caps-known-1 {plates, offset ratio and couplings of a netlist with round values} -body {
@@ -33,15 +49,29 @@ test array-caps-known-1 {plates, offset ratio and couplings of a netlist with ro
 
 test array-caps-known-2 {the sum takes SEL4 and SEL0 together, every row net, at the given supplies} -body {
     set figures [meas_test::figures [caps known.spice known.log]]
-    # (0.008 + 0.001) * 1.32 + 0.004 * 0.75 + 0.002 * 1.32 fC over 3.86 fC
-    near $figures {coupling_sum_lsb 0.00453886}
+    # (0.008 + 0.001) * 1.32 + 0.004 * 0.75 + 0.002 * 1.32 fC over 5.0 fF * 0.75 V
+    near $figures {unit_charge_fc 3.75 coupling_sum_lsb 0.004672}
 } -result {}
 
 test array-caps-known-3 {a lower supply lowers the sum} -body {
     set figures [meas_test::figures [meas_test::run array_caps \
         --netlist [file join $folder known.spice] --log [file join $folder known.log] --vdd 1.08 --vref 0.75]]
-    expr {[dict get $figures coupling_sum_lsb] < 0.00453886}
+    expr {[dict get $figures coupling_sum_lsb] < 0.004672}
 } -result 1
+
+test array-caps-known-4 {the unit charge follows the reference} -body {
+    set figures [meas_test::figures [caps known.spice known.log --vref 0.6]]
+    # (0.008 + 0.001) * 1.32 + 0.004 * 0.6 + 0.002 * 1.32 fC over 5.0 fF * 0.6 V
+    near $figures {unit_charge_fc 3.0 coupling_sum_lsb 0.00564}
+} -result {}
+
+test array-caps-known-5 {the unit charge follows the unit at the corner} -body {
+    set log [variant known.log {cmim_unit_ff = 5.0} {cmim_unit_ff = 10.0}]
+    set figures [meas_test::figures [meas_test::run array_caps --netlist [file join $folder known.spice] \
+        --log $log --vdd 1.32 --vref 0.75]]
+    # 0.01752 fC over 10.0 fF * 0.75 V
+    near $figures {unit_charge_fc 7.5 coupling_sum_lsb 0.002336}
+} -result {}
 
 test array-caps-plates-1 {no coupling onto the row plates reads zero} -body {
     set figures [meas_test::figures [caps known.spice known.log]]
@@ -58,6 +88,21 @@ test array-caps-plates-3 {each row counts only onto its own plate} -body {
     set figures [meas_test::figures [caps coupled.spice known.log]]
     # 0.1 fF over 6.41 fF on plate4 and 0.05 fF over 6.25 fF on plate9; ROW9 onto plate8 is left out
     near $figures {row_to_plate_lsb 0.0236006}
+} -result {}
+
+test array-caps-plates-4 {the worst plate is found when it comes first} -body {
+    set netlist [variant known.spice .ends "Cfirst plate2 plate_offset 0.08f\nCsecond plate12 plate_offset 0.03f\n.ends"]
+    set figures [meas_test::figures [meas_test::run array_caps --netlist $netlist \
+        --log [file join $folder known.log] --vdd 1.32 --vref 0.75]]
+    # plate2: 0.08 fF over 5.0 + 0.2 + 1.0 + 0.08 fF
+    near $figures {row_plate_coupling_lsb 0.01273885}
+} -result {}
+
+test array-caps-plates-5 {the worst plate is found when it comes last} -body {
+    set netlist [variant known.spice .ends "Cfirst plate2 plate_offset 0.03f\nCsecond plate12 plate_offset 0.08f\n.ends"]
+    set figures [meas_test::figures [meas_test::run array_caps --netlist $netlist \
+        --log [file join $folder known.log] --vdd 1.32 --vref 0.75]]
+    near $figures {row_plate_coupling_lsb 0.01273885}
 } -result {}
 
 # refused inputs
@@ -83,4 +128,5 @@ test array-caps-options-1 {a supply that is not a number fails} -body {
         --log [file join $folder known.log] --vdd high --vref 0.75]
 } -match glob -result {1 {} {array_caps: --vdd must be a positive number*}}
 
+file delete {*}$variants
 cleanupTests

@@ -12,8 +12,8 @@ test conversion-1 {one run prints the code error and the margin of the same file
     list [dict size $figures] \
         [meas_test::pick $figures code_error_lsb conversions code_error_mean_lsb] \
         [meas_test::pick $figures margin_lsb margin_conversion margin_decision margin_level \
-            lsb_mv decisions vref_error_mv vref_term_lsb]
-} -result {28 {0 17 0} {0.2 5 1 5 13.882352941 85 -3 0.216101695}}
+            lsb_mv decisions undecided vref_error_mv vref_term_lsb]
+} -result {29 {0 17 0} {0.2 5 1 5 13.882352941 85 0 -3 0.216101695}}
 
 test conversion-2 {a wrong decision shows in both sets of figures} -body {
     set figures [meas_test::figures [conversion mg_wrong.wave ce_ramp.levels]]

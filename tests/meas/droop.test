@@ -2,8 +2,8 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 namespace import ::tcltest::*
 configure {*}$argv
 
-proc droop {wave windows} {
-    meas_test::run droop --wave [meas_test::case $wave] --windows [meas_test::case $windows]
+proc droop {wave windows {vdd 1.2}} {
+    meas_test::run droop --wave [meas_test::case $wave] --windows [meas_test::case $windows] --vdd $vdd
 }
 
 proc near {figures expected} {
@@ -21,10 +21,10 @@ proc near {figures expected} {
 
 test droop-drift-1 {a linear drift gives its size in LSB, CL alone and against RL} -body {
     set figures [meas_test::figures [droop droop_drift.wave droop_drift.windows]]
-    list [meas_test::pick $figures windows droop_worst_window droop_rl_worst_window] [near $figures {
+    list [meas_test::pick $figures windows droop_worst_window droop_rl_worst_window undecided] [near $figures {
         droop_lsb 0.4 droop_rl_lsb 0.3 lsb_mv 12.0 droop_window_1 0.4 droop_rl_window_1 0.3
     }] [dict size $figures]
-} -result {{1 1 1} {} 8}
+} -result {{1 1 1 0} {} 9}
 
 test droop-drift-2 {a drift twice the size doubles the droop} -body {
     set figures [meas_test::figures [droop droop_drift_double.wave droop_drift.windows]]
@@ -47,6 +47,21 @@ test droop-sign-2 {a DAC code that turns the expected step around is refused} -b
 test droop-sign-3 {a step too small to set the LSB is refused} -body {
     meas_test::failure [droop droop_drift.wave droop_small_step.windows]
 } -match glob -result {1 {} {droop: windows file *line 2 has n + 0.5 - d = 0.5, too small a step to set the LSB}}
+
+# evaluations in which the latch does not part
+
+test droop-undecided-1 {a stalled latch and an output that stops under VDD/2 count} -body {
+    set figures [meas_test::figures [droop droop_undecided.wave droop_drift.windows]]
+    list [dict get $figures undecided] [near $figures {droop_lsb 0.4 droop_rl_lsb 0.3}]
+} -result {2 {}}
+
+test droop-undecided-2 {the threshold is half of the given supply} -body {
+    dict get [meas_test::figures [droop droop_undecided.wave droop_drift.windows 1.0]] undecided
+} -result 1
+
+test droop-undecided-3 {both conversions' decisions are read} -body {
+    dict get [meas_test::figures [droop droop_two.wave droop_two.windows]] undecided
+} -result 0
 
 # worst of unequal windows
 
@@ -79,6 +94,14 @@ test droop-fail-2 {a missing windows file fails} -body {
 test droop-fail-3 {a missing column fails} -body {
     meas_test::failure [droop droop_no_rl.wave droop_drift.windows]
 } -match glob -result {1 {} {droop: wave file *droop_no_rl.wave has no column rl *}}
+
+test droop-fail-7 {a missing cmpclk column fails} -body {
+    meas_test::failure [droop droop_no_cmpclk.wave droop_drift.windows]
+} -match glob -result {1 {} {droop: wave file *droop_no_cmpclk.wave has no column cmpclk *}}
+
+test droop-fail-8 {a missing out_n column fails} -body {
+    meas_test::failure [droop droop_no_out_n.wave droop_drift.windows]
+} -match glob -result {1 {} {droop: wave file *droop_no_out_n.wave has no column out_n *}}
 
 test droop-fail-4 {a window past the end of the wave fails} -body {
     meas_test::failure [droop droop_drift.wave droop_outside.windows]
@@ -118,5 +141,14 @@ foreach {index file pattern} {
 test droop-usage-1 {a missing option fails} -body {
     meas_test::failure [meas_test::run droop --wave [meas_test::case droop_drift.wave]]
 } -result {1 {} {droop: --windows is required}}
+
+test droop-usage-2 {a missing supply fails} -body {
+    meas_test::failure [meas_test::run droop --wave [meas_test::case droop_drift.wave] \
+        --windows [meas_test::case droop_drift.windows]]
+} -result {1 {} {droop: --vdd is required}}
+
+test droop-usage-3 {a supply that is not a number fails} -body {
+    meas_test::failure [droop droop_drift.wave droop_drift.windows 1.2V]
+} -result {1 {} {droop: --vdd must be a positive number of volts, not 1.2V}}
 
 cleanupTests

@@ -19,7 +19,7 @@ proc near {figures expected} {
 }
 
 set names {margin_lsb margin_conversion margin_decision margin_level lsb_mv decisions
-    vref_error_mv vref_term_lsb}
+    undecided vref_error_mv vref_term_lsb}
 
 # known answers
 
@@ -27,7 +27,7 @@ test margin-ramp-1 {the lowest trial of n = 5 sets the margin} -body {
     set figures [meas_test::figures [margin mg_ramp.wave ce_ramp.levels]]
     list [lsort [dict keys $figures]] [near $figures {
         margin_lsb 0.2 margin_conversion 5 margin_decision 1 margin_level 5
-        lsb_mv 13.882352941 decisions 85 vref_error_mv -3 vref_term_lsb 0.216101695
+        lsb_mv 13.882352941 decisions 85 undecided 0 vref_error_mv -3 vref_term_lsb 0.216101695
     }]
 } -result [list [lsort $names] {}]
 
@@ -64,6 +64,45 @@ test margin-vref-1 {VREF is measured against the option, not the wave} -body {
     set figures [meas_test::figures [margin mg_ramp.wave ce_ramp.levels --vref 0.7485]]
     near $figures {vref_error_mv 3.5 vref_term_lsb 0.252118644 margin_lsb 0.2}
 } -result {}
+
+# integration window of VREF
+
+test margin-kick-1 {VREF is averaged from the clock's rise to the decision, or to the fall when the latch does not part} -body {
+    set figures [meas_test::figures [margin mg_kick.wave mg_kick.levels]]
+    # -17.5 mV ns over 20 ns, against +26.25 mV ns over 125 ns
+    near $figures {vref_error_mv -0.875 vref_term_lsb 0.072916667 lsb_mv 12 undecided 1 decisions 10}
+} -result {}
+
+test margin-kick-2 {the kicks in the other order give the same window} -body {
+    set figures [meas_test::figures [margin mg_kick_reversed.wave mg_kick_reversed.levels]]
+    near $figures {vref_error_mv -0.875 vref_term_lsb 0.072916667 lsb_mv 12 undecided 1 decisions 10}
+} -result {}
+
+# evaluations in which the latch does not part
+
+test margin-undecided-1 {a stalled latch and an output that stops under VDD/2 count, and the margin stays} -body {
+    set figures [meas_test::figures [margin mg_undecided.wave ce_ramp.levels]]
+    # the stalled trial's window ends 0.5 ns into the next trial's 1 ns VREF step back from -3 mV
+    near $figures {undecided 2 margin_lsb 0.2 margin_conversion 5 decisions 85 vref_error_mv -2.997}
+} -result {}
+
+test margin-undecided-2 {the threshold is half of the given supply} -body {
+    set figures [meas_test::figures [margin mg_undecided.wave ce_ramp.levels --vdd 1.0]]
+    dict get $figures undecided
+} -result 1
+
+test margin-undecided-3 {an evaluation cut by the end of the wave counts, after the last valid pulse too} -body {
+    set result [margin mg_cut.wave ce_ramp.levels]
+    list [near [meas_test::figures $result] {undecided 1 decisions 85 margin_lsb 0.2}] \
+        [regexp {note: 5 cmpclk rises after the last complete valid pulse} [dict get $result stderr]]
+} -result {{} 1}
+
+test margin-undecided-4 {the count is a procedure of its own, for other scripts} -body {
+    exec [info nameofexecutable] << "
+        source [meas_test::script margin]
+        puts \[margin::undecided \[wave::read [meas_test::case mg_undecided.wave]\] 0.6\]
+    "
+} -result 2
 
 test margin-wrong-1 {a trial decided the wrong way gives a negative margin} -body {
     set figures [meas_test::figures [margin mg_wrong.wave ce_ramp.levels]]
@@ -106,6 +145,18 @@ test margin-fail-6 {a missing cmpclk column fails} -body {
 test margin-fail-7 {a missing vref column fails} -body {
     meas_test::failure [margin mg_no_vref.wave ce_ramp.levels]
 } -match glob -result {1 {} {margin: wave file *mg_no_vref.wave has no column vref *}}
+
+test margin-fail-10 {a missing out_p column fails} -body {
+    meas_test::failure [margin mg_no_out_p.wave ce_ramp.levels]
+} -match glob -result {1 {} {margin: wave file *mg_no_out_p.wave has no column out_p *}}
+
+test margin-fail-11 {a missing out_n column fails} -body {
+    meas_test::failure [margin mg_no_out_n.wave ce_ramp.levels]
+} -match glob -result {1 {} {margin: wave file *mg_no_out_n.wave has no column out_n *}}
+
+test margin-swapped-1 {CL and RL swapped give a negative slope, which is refused} -body {
+    meas_test::failure [margin mg_swapped.wave ce_ramp.levels]
+} -result {1 {} {margin: conversion 0 (pattern_1) gives a negative slope of CL - RL against the trial code (-12 mV), so CL and RL are swapped}}
 
 test margin-fail-8 {more conversions listed than valid pulses fails} -body {
     meas_test::failure [margin mg_ramp.wave ce_extra.levels]

@@ -12,6 +12,8 @@ set vref 0.75
 set period 2e-6
 set pulse 250e-9
 set edge 1e-9
+set cycle 250e-9
+set decide 20e-9
 
 proc write_text {name text} {
     global folder
@@ -45,6 +47,22 @@ proc pwl_value {points time} {
     return $v0
 }
 
+# an analog signal from a list of {time value} changes, each a ramp of one edge
+proc steps {changes} {
+    global edge
+    set value [lindex $changes 0 1]
+    set points [list 0.0 $value]
+    foreach change [lrange $changes 1 end] {
+        lassign $change time next
+        if {$next == $value} {
+            continue
+        }
+        lappend points $time $value [expr {$time + $edge}] $next
+        set value $next
+    }
+    return $points
+}
+
 # rows fall on a regular grid and on every corner of the signals
 proc write_wave {name names signals stop grid} {
     set times {}
@@ -69,6 +87,28 @@ proc write_wave {name names signals stop grid} {
         append text " [join $row {  }]\n"
     }
     write_text $name $text
+}
+
+# names and signals less one column, for the cases that miss it
+proc without {names signals name} {
+    set index [lsearch -exact $names $name]
+    list [lreplace $names $index $index] [lreplace $signals $index-1 $index-1]
+}
+
+# latch outputs over one cmpclk pulse from rise to fall: the output of the decision rises
+# decide after the clock, or both stall at the levels of a latch that does not part
+proc latch {outputs rise fall kept {stall {}}} {
+    global vdd decide
+    upvar 1 $outputs changes
+    if {$stall ne {}} {
+        lassign $stall high_p high_n
+    } elseif {$kept} {
+        lassign [list $vdd 0.0] high_p high_n
+    } else {
+        lassign [list 0.0 $vdd] high_p high_n
+    }
+    lappend changes(p) [list [expr {$rise + $decide}] $high_p] [list $fall 0.0]
+    lappend changes(n) [list [expr {$rise + $decide}] $high_n] [list $fall 0.0]
 }
 
 # code cases
@@ -270,6 +310,30 @@ proc hold_share_drift {offset lsb steps cl_drift rl_drift {cl_early 0} {rl_early
     list $cl $rl
 }
 
+# cmpclk and the latch outputs of five decisions a conversion, one a cycle from 700 ns after
+# each offset; stalls maps conversion,decision to the levels of a latch that does not part
+proc decision_signals {offsets {stalls {}}} {
+    global vdd cycle
+    set clock {{0.0 0}}
+    set outputs(p) {{0.0 0}}
+    set outputs(n) {{0.0 0}}
+    set index 0
+    foreach offset $offsets {
+        for {set decision 0} {$decision < 5} {incr decision} {
+            set rise [expr {$offset + 700e-9 + $decision * $cycle}]
+            set fall [expr {$rise + $cycle / 2}]
+            lappend clock [list $rise $vdd] [list $fall 0.0]
+            set stall {}
+            if {[dict exists $stalls $index,$decision]} {
+                set stall [dict get $stalls $index,$decision]
+            }
+            latch outputs $rise $fall [expr {$decision % 2}] $stall
+        }
+        incr index
+    }
+    list [steps $clock] [steps $outputs(p)] [steps $outputs(n)]
+}
+
 proc window {offset count code label} {
     global start finish
     format "%d %d %.9e %.9e %.9e %s\n" $count $code [expr {$offset + 200e-9}] \
@@ -277,11 +341,12 @@ proc window {offset count code label} {
 }
 
 proc line_names {} {
-    return {time v(cl) v(rl)}
+    return {time v(cl) v(rl) v(cmpclk) v(out_p) v(out_n)}
 }
 
 lassign [hold_share_drift 0.0 12e-3 16.5 -0.4 -0.1] cl rl
-write_wave droop_drift.wave [line_names] [list $cl $rl] $finish 100e-9
+set drift [list $cl $rl {*}[decision_signals 0.0]]
+write_wave droop_drift.wave [line_names] $drift $finish 100e-9
 write_text droop_drift.windows "[note][window 0.0 16 0 n16_d0]"
 write_text droop_wrong_code.windows "[note][window 0.0 16 20 n16_d20]"
 write_text droop_small_step.windows "[note][window 0.0 8 8 n8_d8]"
@@ -293,31 +358,37 @@ write_text droop_short_line.windows "[note]16 0 2.000000000e-07 5.000000000e-07\
 write_text droop_suffix.windows "[note]16 0 200n 500n 2u\n"
 write_text droop_word.windows "[note]sixteen 0 2.000000000e-07 5.000000000e-07 2.000000000e-06\n"
 write_text droop_none.windows "[note]\n# no window\n"
-write_wave droop_no_rl.wave {time v(cl)} [list $cl] $finish 100e-9
+foreach {name column} {droop_no_rl.wave v(rl) droop_no_cmpclk.wave v(cmpclk) droop_no_out_n.wave v(out_n)} {
+    write_wave $name {*}[without [line_names] $drift $column] $finish 100e-9
+}
+
+# the second decision stalls below VDD/2 on both outputs and the fourth
+# reaches 0.59 V on out_n, under half of 1.2 V and over half of 1.0 V
+set stalls {0,1 {0.42 0.43} 0,3 {0.0 0.59}}
+write_wave droop_undecided.wave [line_names] [list $cl $rl {*}[decision_signals 0.0 $stalls]] $finish 100e-9
 
 # the lines move between share and t_start, which the droop must leave out
 lassign [hold_share_drift 0.0 12e-3 16.5 -0.4 -0.1 1.5 -0.8] cl rl
-write_wave droop_early.wave [line_names] [list $cl $rl] $finish 100e-9
+write_wave droop_early.wave [line_names] [list $cl $rl {*}[decision_signals 0.0]] $finish 100e-9
 
 lassign [hold_share_drift 0.0 12e-3 16.5 -0.8 -0.2] cl rl
-write_wave droop_drift_double.wave [line_names] [list $cl $rl] $finish 100e-9
+write_wave droop_drift_double.wave [line_names] [list $cl $rl {*}[decision_signals 0.0]] $finish 100e-9
 
 # the share step goes up although n + 0.5 - d is positive
 lassign [hold_share_drift 0.0 12e-3 -16.5 -0.4 -0.1] cl rl
-write_wave droop_swapped.wave [line_names] [list $cl $rl] $finish 100e-9
+write_wave droop_swapped.wave [line_names] [list $cl $rl {*}[decision_signals 0.0]] $finish 100e-9
 
 # two conversions, the first with the larger droop against RL and the second
 # with the larger droop of CL alone
 lassign [hold_share_drift 0.0 12e-3 16.5 -0.1 0.3] first_cl first_rl
 lassign [hold_share_drift $period 11e-3 -15.5 0.5 0.3] second_cl second_rl
 write_wave droop_two.wave [line_names] \
-    [list [concat $first_cl $second_cl] [concat $first_rl $second_rl]] [expr {2 * $period}] 100e-9
+    [list [concat $first_cl $second_cl] [concat $first_rl $second_rl] {*}[decision_signals [list 0.0 $period]]] \
+    [expr {2 * $period}] 100e-9
 write_text droop_two.windows "[note][window 0.0 16 0 n16_d0][window $period 0 16 n0_d16]"
 write_text droop_two_reversed.windows "[note][window $period 0 16 n0_d16][window 0.0 16 0 n16_d0]"
 
 # margin cases
-
-set cycle 250e-9
 
 # trials of one conversion, each decided on the sign of its residue
 proc sar {level errors} {
@@ -333,33 +404,23 @@ proc sar {level errors} {
     list $trials $kept
 }
 
-# an analog signal from a list of {time value} changes, each a ramp of one edge
-proc steps {changes} {
-    global edge
-    set value [lindex $changes 0 1]
-    set points [list 0.0 $value]
-    foreach change [lrange $changes 1 end] {
-        lassign $change time next
-        if {$next == $value} {
-            continue
-        }
-        lappend points $time $value [expr {$time + $edge}] $next
-        set value $next
-    }
-    return $points
-}
-
 # eight cycles a conversion, the trials in the last five with cmpclk high in
 # each second half, and valid with the code in the next reset cycle. A
 # conversion is {n lsb errors offsets}, the errors added to the residue in LSB
-# and the offsets to VREF in volts, one of each a trial.
+# and the offsets to VREF in volts, one of each a trial. The latch decides
+# out_p when the trial is kept. The options stall and kick map
+# conversion,trial to the levels of a latch that does not part, or to a dip of
+# VREF at the clock's rise as {depth recovery}, in volts and seconds.
 proc margin_signals {conversions args} {
-    global vdd vref cycle
-    set options [dict merge {clock 1 short {} late {} stuck 0 tail {}} $args]
+    global vdd vref cycle edge
+    set options [dict merge {clock 1 short {} late {} stuck 0 tail {} stall {} kick {} stop {}} $args]
     set valid {{0.0 0}}
     set clock {{0.0 0}}
+    set outputs(p) {{0.0 0}}
+    set outputs(n) {{0.0 0}}
     set line [list [list 0.0 $vref]]
-    set reference [list [list 0.0 $vref]]
+    set reference [list 0.0 $vref]
+    set held $vref
     foreach position {4 3 2 1 0} {
         set codes($position) {{0.0 0}}
         set trials($position) {{0.0 0}}
@@ -379,8 +440,10 @@ proc margin_signals {conversions args} {
         set step 0
         foreach trial $tried error $errors offset $offsets {
             set time [expr {$begin + (3 + $step) * $cycle}]
-            lappend line [list $time [expr {$vref + ($trial - $level - 0.5 + $error) * $lsb}]]
-            lappend reference [list $time [expr {$vref + $offset}]]
+            set residue [expr {$trial - $level - 0.5 + $error}]
+            lappend line [list $time [expr {$vref + $residue * $lsb}]]
+            lappend reference $time $held [expr {$time + $edge}] [expr {$vref + $offset}]
+            set held [expr {$vref + $offset}]
             foreach position {4 3 2 1 0} {
                 set high [bit $trial $position]
                 if {[dict get $options stuck]} {
@@ -388,16 +451,35 @@ proc margin_signals {conversions args} {
                 }
                 lappend trials($position) [list $time [expr {$high * $vdd}]]
             }
-            set last [expr {$step == 4}]
-            if {$last && $index == [dict get $options late]} {
-                lappend clock [list [expr {$end + $cycle / 4}] $vdd] [list [expr {$end + $cycle / 2}] 0.0]
-            } elseif {[dict get $options clock] && !($last && $index == [dict get $options short])} {
-                lappend clock [list [expr {$time + $cycle / 2}] $vdd] [list [expr {$time + $cycle}] 0.0]
+
+            set key $index,$step
+            set rise {}
+            if {$step == 4 && $index == [dict get $options late]} {
+                set rise [expr {$end + $cycle / 4}]
+                set fall [expr {$end + $cycle / 2}]
+            } elseif {[dict get $options clock] && !($step == 4 && $index == [dict get $options short])} {
+                set rise [expr {$time + $cycle / 2}]
+                set fall [expr {$time + $cycle}]
+            }
+            if {$rise ne {}} {
+                lappend clock [list $rise $vdd] [list $fall 0.0]
+                set stall {}
+                if {[dict exists $options stall $key]} {
+                    set stall [dict get $options stall $key]
+                }
+                latch outputs $rise $fall [expr {$residue < 0}] $stall
+            }
+            if {[dict exists $options kick $key]} {
+                lassign [dict get $options kick $key] depth recovery
+                set kick [expr {$time + $cycle / 2}]
+                lappend reference $kick $held [expr {$kick + $edge}] [expr {$held + $depth}] \
+                    [expr {$kick + $edge + $recovery}] $held
             }
             incr step
         }
         lappend line [list $end $vref]
-        lappend reference [list $end $vref]
+        lappend reference $end $held [expr {$end + $edge}] $vref
+        set held $vref
         foreach position {4 3 2 1 0} {
             lappend trials($position) [list $end 0.0]
         }
@@ -411,6 +493,9 @@ proc margin_signals {conversions args} {
         set stop [expr {$end + 2 * $cycle}]
         incr index
     }
+    if {[dict get $options stop] ne {}} {
+        set stop [dict get $options stop]
+    }
 
     set signals [list [steps $valid]]
     foreach position {4 3 2 1 0} {
@@ -420,12 +505,13 @@ proc margin_signals {conversions args} {
     foreach position {4 3 2 1 0} {
         lappend signals [steps $trials($position)]
     }
-    lappend signals [steps $line] [steps [list [list 0.0 $vref]]] [steps $reference]
+    lappend signals [steps $line] [steps [list [list 0.0 $vref]]] $reference \
+        [steps $outputs(p)] [steps $outputs(n)]
     list $signals $stop
 }
 
 proc margin_names {} {
-    return {time valid code4 code3 code2 code1 code0 cmpclk sel4 sel3 sel2 sel1 sel0 cl rl vref}
+    return {time valid code4 code3 code2 code1 code0 cmpclk sel4 sel3 sel2 sel1 sel0 cl rl vref out_p out_n}
 }
 
 proc write_margin_wave {name conversions args} {
@@ -470,11 +556,39 @@ write_levels mg_slope.levels {6 9}
 # decisions after the last valid pulse belong to no conversion
 write_margin_wave mg_tail.wave $margin_ramp tail [list 2 12e-3 {-3 -3 -3 -3 -3} {-0.1 -0.1 -0.1 -0.1 -0.1}]
 
+# VREF dips 4 mV at the clock's rise in the MSB trial of n = 6 and recovers in
+# 8 ns, and rises 6 mV in the third trial of n = 10, where the latch does not
+# part; the means over their windows are -0.875 mV up to the decision 20 ns
+# after the rise and +0.21 mV up to the clock's fall 125 ns after it
+set kicked [list [list 6 12e-3 $quiet $quiet] [list 10 12e-3 $quiet $quiet]]
+write_margin_wave mg_kick.wave $kicked \
+    kick {0,0 {-4e-3 8e-9} 1,2 {6e-3 8e-9}} stall {1,2 {0.42 0.43}}
+write_levels mg_kick.levels {6 10}
+write_margin_wave mg_kick_reversed.wave [lreverse $kicked] \
+    kick {1,0 {-4e-3 8e-9} 0,2 {6e-3 8e-9}} stall {0,2 {0.42 0.43}}
+write_levels mg_kick_reversed.levels {10 6}
+
+# the latch stalls below VDD/2 on both outputs in the MSB trial of n = 3, and
+# out_p reaches only 0.59 V in the LSB trial of n = 12
+write_margin_wave mg_undecided.wave $margin_ramp stall {3,0 {0.42 0.43} 12,4 {0.59 0.0}}
+
+# the wave ends 10 ns into the last evaluation after the last valid pulse, before the latch decides
+write_margin_wave mg_cut.wave $margin_ramp tail [list 2 12e-3 $quiet $quiet] \
+    stop [expr {17 * 8 * $cycle + 7.5 * $cycle + 10e-9}]
+
 # failing inputs
 write_margin_wave mg_no_clock.wave $margin_ramp clock 0
 write_margin_wave mg_short.wave $margin_ramp short 2
 write_margin_wave mg_late.wave $margin_ramp late 4
 write_margin_wave mg_stuck.wave $margin_ramp stuck 1
 lassign [margin_signals $margin_ramp] signals stop
-write_wave mg_no_cmpclk.wave [lreplace [margin_names] 7 7] [lreplace $signals 6 6] $stop [expr {4 * $cycle}]
-write_wave mg_no_vref.wave [lrange [margin_names] 0 end-1] [lrange $signals 0 end-1] $stop [expr {4 * $cycle}]
+foreach {name column} {mg_no_cmpclk.wave cmpclk mg_no_vref.wave vref mg_no_out_p.wave out_p mg_no_out_n.wave out_n} {
+    write_wave $name {*}[without [margin_names] $signals $column] $stop [expr {4 * $cycle}]
+}
+
+# CL and RL swapped
+set names [margin_names]
+set line [lsearch -exact $names cl]
+set replica [lsearch -exact $names rl]
+write_wave mg_swapped.wave [lreplace [lreplace $names $line $line rl] $replica $replica cl] \
+    $signals $stop [expr {4 * $cycle}]
