@@ -4,11 +4,11 @@ compute-line droop from share to the last decision
 .include tests/cases/droop/timing.inc
 .param rsource=1k
 
-* supplies as in the conversion benches: vdd straight from its source and vref through its stated
-* 10 ohm; reset is high at the operating point, which clears the comparator's sr latch
+* supplies as in the conversion benches; reset is high at the operating point, which clears the
+* comparator's sr latch
 vdd vdd 0 {vdd}
 vref vref_source 0 {vref}
-rvref vref_source vref 10
+.include bench/reference.inc
 
 * weights, inputs and the column's control pins, 1 kohm and 1 ns edges
 .include tests/cases/droop/stimulus.inc
@@ -19,7 +19,7 @@ xcolumn vdd 0 vref x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
 * dec drives one gate of the logic
 cdec dec 0 2f
 
-.save v(xcolumn.cl) v(xcolumn.rl)
+.save v(xcolumn.cl) v(xcolumn.rl) v(cmpclk) v(xcolumn.xcmp.out_p) v(xcolumn.xcmp.out_n)
 .tran 2n {stop} 0 10n
 
 .control
@@ -28,6 +28,9 @@ set wr_vecnames
 run
 let cl = v(xcolumn.cl)
 let rl = v(xcolumn.rl)
-wrdata droop.txt cl rl
+let cmpclk = v(cmpclk)
+let out_p = v(xcolumn.xcmp.out_p)
+let out_n = v(xcolumn.xcmp.out_n)
+wrdata droop.txt cl rl cmpclk out_p out_n
 .endc
 .end

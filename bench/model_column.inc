@@ -5,7 +5,7 @@
 * both lines float until the first reset, so they start from an initial condition at ground
 .ic v(xcolumn.cl)=0 v(xcolumn.rl)=0
 .save v(valid) v(code4) v(code3) v(code2) v(code1) v(code0) v(cmpclk) v(sel4) v(sel3) v(sel2) v(sel1) v(sel0)
-+ v(xcolumn.cl) v(xcolumn.rl) v(vref)
++ v(xcolumn.cl) v(xcolumn.rl) v(vref) v(xcolumn.xcmp.out_p) v(xcolumn.xcmp.out_n)
 .tran 2n {stop} 0 {max_step}
 
 .control
@@ -27,5 +27,7 @@ let sel0 = v(sel0)
 let cl = v(xcolumn.cl)
 let rl = v(xcolumn.rl)
 let vref = v(vref)
-wrdata column.txt valid code4 code3 code2 code1 code0 cmpclk sel4 sel3 sel2 sel1 sel0 cl rl vref
+let out_p = v(xcolumn.xcmp.out_p)
+let out_n = v(xcolumn.xcmp.out_n)
+wrdata column.txt valid code4 code3 code2 code1 code0 cmpclk sel4 sel3 sel2 sel1 sel0 cl rl vref out_p out_n
 .endc

@@ -7,7 +7,7 @@
 * supplies as in the conversion benches; reset is high at the operating point
 vdd vdd 0 {vdd}
 vref vref_source 0 {vref}
-rvref vref_source vref 10
+.include bench/reference.inc
 
 .include tests/cases/model_lines/stimulus.inc
 

@@ -130,7 +130,6 @@ proc schedule_inputs {time word} {
     }
 }
 
-# the x inputs and the write pins of the converting benches reach the column through the harness's buffers
 # inputs, compute, reset release and the dac code of one conversion that starts computing at compute
 proc schedule_compute {compute period inputs code} {
     schedule_inputs [expr {$compute - 4 * $period}] $inputs
@@ -143,6 +142,7 @@ proc schedule_compute {compute period inputs code} {
     }
 }
 
+# a buffered case drives the x and write pins through the kit buffers of bench/pin_buffers.inc
 proc write_stimulus {name notes {signals {rst_n speed wdata}} {buffered 1}} {
     global cases rows wave
     set folder [file join $cases $name]
@@ -234,8 +234,9 @@ proc schedule_groups {groups period} {
     return [list $conversions $vectors $power_from $power_to $stop]
 }
 
-# whole-column conversions at eight cycles each, in groups of one weight word
-proc fast_bench {name period} {
+# whole-column conversions at eight cycles each, in groups of one weight word; without the
+# all-ones and history groups when only the levels are needed
+proc fast_bench {name period {buffered 1} {levels_only 0}} {
     global seeds rows
     wave_reset
     # groups: weight word, its input words, and whether power is measured over it
@@ -252,6 +253,9 @@ proc fast_bench {name period} {
     }
     lappend groups $weights $words 1
     lappend groups 0xffff [list 0xffff "all_inputs n=16"] 0
+    if {$levels_only} {
+        return [finish_fast $name $period $groups $buffered]
+    }
 
     # x all ones over few weights, where the rrst residue of the w = 0 rows is largest
     lappend groups 0 [list 0xffff "all_inputs n=0"] 0
@@ -271,15 +275,19 @@ proc fast_bench {name period} {
         set weights [mask [lrange [shuffled [all_rows]] 0 [expr {$count - 1}]]]
         lappend groups $weights [list 0xffff "all_inputs n=$count"] 0
     }
+    finish_fast $name $period $groups $buffered
+}
 
+proc finish_fast {name period groups buffered} {
     lassign [schedule_groups $groups $period] conversions vectors power_from power_to stop
-    write_stimulus $name [list "clock period [format %g $period] s, [expr {[llength $conversions] / 2}] conversions"]
+    write_stimulus $name [list "clock period [format %g $period] s, [expr {[llength $conversions] / 2}] conversions"] \
+        {rst_n speed wdata} $buffered
     write_levels $name $conversions
     write_params $name [list period $period stop $stop power_from $power_from power_to $power_to]
 }
 
 # one conversion a level at 80 cycles each, one row written in every idle stretch
-proc slow_bench {name period} {
+proc slow_bench {name period {buffered 1}} {
     global rows
     wave_reset
     set conversions {}
@@ -313,7 +321,8 @@ proc slow_bench {name period} {
     set end [expr {$compute - 72 * $period}]
     set stop [expr {$end + 2 * $period}]
 
-    write_stimulus $name [list "clock period [format %g $period] s, speed high, [expr {$rows + 1}] conversions"]
+    write_stimulus $name [list "clock period [format %g $period] s, speed high, [expr {$rows + 1}] conversions"] \
+        {rst_n speed wdata} $buffered
     write_levels $name $conversions
     write_vectors $name $vectors
     write_params $name [list period $period stop $stop power_from [expr {$first - 72 * $period}] power_to $end]
@@ -337,7 +346,8 @@ proc memory_bench {name period} {
     }
     set end [expr {$start + 8 * 16 * $period}]
     wave_set rst_n [expr {$end + $period / 4}] [level 0]
-    write_stimulus $name [list "clock period [format %g $period] s, weight word [format 0x%04x $weights]"]
+    write_stimulus $name [list "clock period [format %g $period] s, weight word [format 0x%04x $weights]"] \
+        {rst_n speed wdata} 0
     write_levels $name $conversions
     write_params $name [list period $period stop [expr {$end + $period}] power_from $start power_to $end]
 }
@@ -410,7 +420,8 @@ proc model_fast_bench {name period} {
     }
     wave_reset
     lassign [schedule_groups [list 0xffff $words 1] $period] conversions vectors power_from power_to stop
-    write_stimulus $name [list "clock period [format %g $period] s, [expr {[llength $conversions] / 2}] conversions"]
+    write_stimulus $name [list "clock period [format %g $period] s, [expr {[llength $conversions] / 2}] conversions"] \
+        {rst_n speed wdata} 0
     write_levels $name $conversions
     write_vectors $name $vectors
     write_params $name [list period $period stop $stop power_from $power_from power_to $power_to]
@@ -460,9 +471,11 @@ proc model_lines_bench {name period} {
     write_params $name [list period $period stop $compute]
 }
 
+# kit buffers on the x and write pins only where a power row counts their charge
 fast_bench conversion_500k 250e-9
-fast_bench conversion_1m 125e-9
+fast_bench conversion_1m 125e-9 0 1
 slow_bench conversion_50k 250e-9
+slow_bench model_50k 250e-9 0
 memory_bench memory 250e-9
 droop_bench droop 250e-9
 model_fast_bench model_500k 250e-9
