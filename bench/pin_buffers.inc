@@ -3,6 +3,7 @@
 
 * x inputs, one row driver each
 vinputs inputs 0 {vdd}
+.save i(vinputs)
 xbuffer_x0 x0 x0_drive inputs 0 sg13g2_buf_1
 xbuffer_x1 x1 x1_drive inputs 0 sg13g2_buf_1
 xbuffer_x2 x2 x2_drive inputs 0 sg13g2_buf_1

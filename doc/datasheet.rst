@@ -30,7 +30,7 @@ Pins
      - 1.08 to 1.32 V
    * - VREF
      - supply
-     - plate level, 0.75 V, from a source of at most 10 ohm output impedance, decoupled in the column with 1.2 pF of cap_cmim
+     - plate level, 0.75 V, decoupled in the column with 1.2 pF of cap_cmim; the source and the pin's decoupling are given under Reference
    * - X0 to X15
      - in
      - wordline inputs, stable from the start of compute until COMPUTE falls
@@ -46,6 +46,36 @@ Pins
    * - DEC
      - out
      - high when CL is below RL, held by an SR latch between decisions, low while RESET is high
+
+The SAR logic, sar_control, is a separate digital block with these pins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - 4 MHz conversion clock (8 MHz for 1 MS/s)
+   * - RST_N
+     - in
+     - active-low reset; the column stays in its reset cycle while it is low
+   * - SPEED
+     - in
+     - low for 500 kS/s (8 cycles a conversion), high for 50 kS/s (80 cycles)
+   * - DEC
+     - in
+     - the column's DEC
+   * - RESET, COMPUTE, SEL4 to SEL0, CMPCLK
+     - out
+     - to the column's pins of the same names
+   * - CODE4 to CODE0
+     - out
+     - the code, held from one VALID to the next
+   * - VALID
+     - out
+     - high for one cycle when a new code appears
 
 Every block that takes a logic signal has its own input stage, so no bridge or source drives a switch gate directly. In every bench a kit standard cell (sg13g2_buf_2 on COMPUTE, which carries seventeen row drivers, sg13g2_buf_1 on the other logic pins, the write pins WWL0 to WWL15 and WDATA, and the X inputs) drives each of those pins from its own supply source, and that charge is counted in the power.
 
@@ -87,6 +117,48 @@ Conversion
      - VREF + (D - n - 1/2) LSB
 
 The logic sets each trial at a rising edge and samples DEC at the next. A trial bit is kept when DEC is high. The code and VALID appear at the rising edge that starts the next reset cycle, and VALID is high for that one cycle. With SPEED high the column stays in reset for 72 more cycles, so one conversion takes 80 cycles.
+
+Reference
+~~~~~~~~~
+
+Each trial of D = 16 draws about 87 fC from VREF while the line floats, so the reference's impedance sets an error term of every decision. The column was verified with this source, which the integrator must meet or better:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Requirement
+   * - reference output
+     - 0.75 V, at most 10 ohm output resistance up to its bandwidth of 10 MHz (verified as 10 ohm in series with 160 nH)
+   * - decoupling at the pin
+     - 100 pF, placed by the integrator at the VREF pin and shared by a tile of columns
+   * - routing from that capacitor to the column
+     - at most 5 ohm
+   * - VREF term at a decision
+     - mean of V(VREF) - VREF over the comparator's integration window, at most 0.03 LSB at 4 and 8 MHz
+
+With the column's own 1.2 pF alone the 160 nH would ring near 360 MHz. The 100 pF brings the dip of a trial under 0.5 mV and the ring near 40 MHz. Every bench models the reference this way (bench/reference.inc). The charge that VREF sources is counted in the power at VDD, because a reference buffer draws it from the supply.
+
+Writing
+~~~~~~~
+
+A row is written while RESET is high, so that the lines are held. WDATA is set, the row's WWL is raised, and WDATA is held until WWL has fallen. One WWL is high at a time. The benches write with these times, which are the tested ones:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - WDATA setup before WWL rises
+     - 20 ns
+   * - WWL pulse width
+     - 60 ns
+   * - WDATA hold after WWL falls
+     - 20 ns
+   * - write slot, one row
+     - 100 ns
+
+At 500 kS/s the rows are written with RST_N low, between groups of conversions. At 50 kS/s one row is written in the 72 idle cycles of a conversion, while RESET is high.
 
 Blocks
 ------

@@ -163,3 +163,88 @@ The landed column was read as a design review (netlists, benches, measurements, 
      - moderate
      - The droop window runs from share to the last decision's clock with the high line at n = 0 and D = 16, and droop_lsb is CL alone. code_exact_50k holds the 50 kS/s codes. array_caps prints the offset unit's ratio. make mismatch reads the memory with every offset sample. The comparator takes RESET and clears its SR latch while it is high, so no bench sets the latch, and the whole-column benches start from a unique operating point (a ramp of their supplies, tried first, stopped some corners with a timestep too small; doc/failures.rst). Two dummies stand at each end.
      - droop and droop_against_replica at ff_hot, code_exact_50k, offset_ratio in signoff/cap_array.toml, make mismatch (outside CI).
+
+Review of the signed-off column
+-------------------------------
+
+The column as signed off at commit 79e4319 was read again (netlists, benches, waveforms), mismatch samples were rerun with finer steps, comparator_offset was run at ss_cold and ff_hot, and the README was followed as a new user would (cases M1 to M9). The plan as changed for those cases was then read again (cases P1 to P5). The case L4 above was wrong: 100 ohm with 1.2 pF is a time constant of 120 ps, and the 0.10 LSB seen on the MSB trial was the idle-row term, -0.0066 LSB for each of 15 rows; VREF had recovered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - In the memory deck's mismatch sample 29 at tt the latch sat at its balance point (out_p 0.418 V, out_n 0.431 V) through 12 evaluations, drawing about 7 uA, and DEC kept its previous value. The latch's 2 fC nodes are under chgtol, so step control does not see them, and gear with steps of nanoseconds damps the regeneration.
+     - serious
+     - Every deciding bench prints the evaluations in which neither latch output crossed VDD/2 before CMPCLK fell, and a measurement that finds one fails. Short steps are forced around the regeneration in the bisections of comparator_offset and comparator_line and in make mismatch.
+     - Rows conversion_500k_undecided, conversion_50k_undecided, conversion_1m_undecided, memory_undecided, droop_undecided, model_undecided and those of the comparator benches, each at most 0. Sample 29 rerun with breakpoints every 50 ps around each regeneration: the latch parts 13.0 ns after CMPCLK rises and still decides low, at about 7.8 s of run time a window (doc/failures.rst).
+   * - M2
+     - comparator_offset gave 2.12, 2.12 and 2.71 mV of sigma at tt, ss_cold and ff_hot, while the smallest margin at ff_hot was 0.42 LSB (5.3 mV), so about one column in twenty would miss a code there.
+     - serious
+     - COMPARATOR_FIX
+     - COMPARATOR_COVER
+   * - M3
+     - A flat 10 ohm source onto the column's 1.2 pF holds VREF better than a real reference above its bandwidth, so the VREF rows could not fail (worst term 1e-7 LSB).
+     - serious
+     - Every bench models the reference (bench/reference.inc) as a buffer of 10 ohm and 160 nH (10 MHz), into 100 pF of cap_cmim at the pin through 5 ohm of routing, which the datasheet asks the integrator to place. The VREF term is the mean of V(VREF) - VREF from each CMPCLK rise to the decision.
+     - vref_recovery_500k and vref_recovery_1m: VREF_COVER
+   * - M4
+     - layout_rules_row stood in signoff/pending as a tool item although signoff judges a command bench with no_corners, and the test rules-array-1 judged the product in its place.
+     - moderate
+     - The command bench layout_rules runs layout/rules.py on the drawn array, with rows on LU.b violations, the worst distance to a tie and wide-line violations. The pending row and the test are gone.
+     - layout_lu_b, layout_lu_b_distance and layout_wide_lines in signoff/column.toml.
+   * - M5
+     - With Activ deleted from the GDS, layout/rules.py reported no violation and a worst distance of 0.
+     - serious
+     - The script fails when a layer that it reads is absent (unless named as absent), when the cell has no N+ area or when it has no substrate tie.
+     - tests/layout/rules.test, one case for each.
+   * - M6
+     - meas/margin.tcl refused only a zero slope, so CL and RL swapped gave the same margin.
+     - moderate
+     - A negative slope is refused.
+     - tests/meas/margin.test, a swapped-line case.
+   * - M7
+     - dot_product_snr scored the residue, an analog value the column never outputs, while every code equalled n, and the model's offset was the nominal 0.015 mV.
+     - moderate
+     - The model bench scores the codes of 10,000 fixed-seed vectors, each on a simulated column whose offset is drawn from the sigma that the bench measures in its own fixed-seed mismatch run, with the noise estimate. The line's SNR before quantization is printed beside it as line_snr_db.
+     - MODEL_COVER
+   * - M8
+     - The documents tied the read-back miss of memory sample 29 to comparator_offset's sample 29 and gave it the wrong sign; VREF's charge was said to be valued at VREF; array_caps typed the unit charge (3.86 fC) into its coupling sum; the README's times did not hold.
+     - moderate
+     - The memory deck draws its own mismatch: a pair shift of +7.21 mV (3.2 sigma), decided low at D = 1 (doc/failures.rst). VREF's charge is valued at VDD in the text as in the bench. array_caps takes the unit charge from the extracted unit at the corner. The README gives the times of the last CI run.
+     - array_caps at ff_hot: coupling sum 0.0179 LSB against 0.0162 with the typed charge (tests/meas/array_caps.test holds the worst-plate pick in both orders).
+   * - M9
+     - CI took 214.6 CPU-minutes loaded and 191.2 quiet, over a budget that two cores must meet within 120 minutes.
+     - serious
+     - conversion_1m simulates the 17 levels once, the kit buffers on the bench-driven X and write pins stay only in the benches with a power row (bench/pin_buffers.inc), and the model's 50 kS/s run drives its pins the same way.
+     - CI_COVER
+   * - P1
+     - At ff_hot the pair's own threshold shift gave 2.19 mV of the 2.71, so about 1.6 mV comes from the latch, and a pair of four times the area alone would give about 1.9 mV.
+     - serious
+     - The pair and the latch are resized together, to a sigma of at most 1.5 mV at every corner.
+     - comparator_offset prints each sample's threshold shifts of the input pair and of the latch's pairs beside its offset (doc/comparator.rst).
+   * - P2
+     - A lower chgtol cannot cure the frozen latch, and 20 ps steps through every evaluation would cost about thirty times the run.
+     - serious
+     - Short steps only in a window around the regeneration, placed from comparator_timing at each corner, in the bisections and the mismatch runs. The nominal conversion benches keep their steps under the margin row and the undecided count.
+     - The window's cost, measured on sample 29 above and on comparator_offset (doc/comparator.rst).
+   * - P3
+     - 10 ohm and 160 nH with the column's 1.2 pF alone rings near 360 MHz and leaves about 5 mV at the 8 MHz decision, and needs steps of 0.1 ns.
+     - serious
+     - 100 pF at the pin (a dip under 0.5 mV, a ring near 40 MHz), and the row on the mean of V(VREF) - VREF over the integration window, which is what the comparator sees.
+     - vref_recovery_500k and vref_recovery_1m under bench/reference.inc.
+   * - P4
+     - 150 CPU-minutes could not be met with the levers named (166).
+     - serious
+     - A budget of 160 CPU-minutes with a budget for each bench.
+     - The time of each run, printed by tools/bench_times.tcl at the end of CI; ci_time in signoff/pending while the total is over.
+   * - P5
+     - Four times the input capacitance raises the kickback to about 5 LSB of common mode on each line, and a capacitance mismatch d between CL and RL turns it into 5d LSB between them, which the spread over D does not see.
+     - moderate
+     - A row on comparator_line's mean trip point beside its spread; the drawn lines match within 0.1 %.
+     - comparator_line_trip_mean, within 0.05 LSB at ss_cold and fs_hot: LINE_COVER

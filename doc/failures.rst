@@ -33,12 +33,12 @@ Operating point of the whole column
 
 At the operating point every output of the logic is low, because d_cosim delays its first events. RESET is then low and both lines float, so the operating point failed and ngspice fell back to a transient one. With ``uic`` the benches ran, but they then no longer started from an operating point, which the offset cell's DC path must be shown by.
 
-Fix: the benches set ``.ic v(xcolumn.cl)={vref} v(xcolumn.rl)={vref}`` and start from their operating point, which then converges with no shunt option.
+Fix: the benches set an initial condition on both lines and start from their operating point, which then converges with no shunt option. The condition was first VREF; it is now ground (``.ic v(xcolumn.cl)=0 v(xcolumn.rl)=0`` in bench/conversion.inc), because the lines float until the first reset whatever their start.
 
 Looser tolerance stopped the droop bench
 ----------------------------------------
 
-With ``reltol=1e-3`` the droop bench stopped at 9.9 us with "timestep too small" on node vdd at tt. The droop bench keeps ``method=gear reltol=1e-4``. The conversion and memory benches, which now raise their supplies from zero and give ``.tran`` its maximum step, run at ``reltol=1e-3``: in four conversions at tt, before the array was drawn, that halved the run time (165 s to 90 s) and moved the smallest margin by 0.0002 LSB and the power by 0.3 %.
+With ``reltol=1e-3`` the droop bench stopped at 9.9 us with "timestep too small" on node vdd at tt. The droop bench keeps ``method=gear reltol=1e-4``. The conversion and memory benches, which now raise their supplies from zero and give ``.tran`` its maximum step, run at ``reltol=1e-3``: in four conversions at tt, before the array was drawn, that halved the run time (165 s to 90 s) and moved the smallest margin by 0.0002 LSB (0.39765 LSB against 0.39750 LSB at 1e-4) and the power by 0.3 % (0.50549 uW against 0.50697 uW). In the same four conversions the maximum step of 10 ns had taken 165 s against 190 s without it, with the same codes and a power of 0.50697 uW against 0.50653 uW.
 
 Rejected steps reached back past the logic
 ------------------------------------------
@@ -205,11 +205,20 @@ Read-back lost in three mismatch samples
 
 In ``make mismatch`` (run of 2026-12-25, memory at tt with 30 fixed-seed samples, extracted array, write pins then still driven by ideal sources) 26 of the 29 samples that ran through read all 16 rows back, and sample 11 stopped with "Timestep too small". Sample 29 read all twelve stored ones as 0, sample 25 read four stored zeros as 1 and four stored ones as 2, and sample 30 read one stored one as 0. In each of them the smallest residue on the lines at any decision was still 0.45 to 0.46 LSB (margin_lsb), so the lines were right and the comparator decided against a residue of about half an LSB (5.9 mV at tt): in samples 25 and 30 for some rows only, where the row's own residue was a little smaller.
 
-Cause: the comparator's offset in those samples exceeded the half LSB that a one-hot read leaves it. comparator_offset gives a sigma of 2.12 mV over its own 30 samples (largest 4.63 mV), so three samples of 29 beyond about 5.9 mV point to a larger offset in the column than in that bench, which has not been explained; the memory bench does not measure each sample's offset.
+Cause: in sample 29 the comparator's own offset, together with a latch that the integrator froze (next entry). The memory deck draws its own mismatch in the order of its devices, and its comparator comes after about 700 others, so its sample 29 is not comparator_offset's sample 29, which an earlier version of this entry named. In the memory deck's sample 29 the input pair's threshold shift is +7.21 mV (xm_in_p +2.20 mV, xm_in_n -5.01 mV, printed from the deck's own draw), 3.2 sigma of the pair's 2.25 mV at 6 um2 a device, and its sign raises the trip point: a stored one leaves V(RL) - V(CL) at +0.5 LSB (6.5 mV) at the trial D = 1, and the comparator decided it low, so the one read as 0. The latch's NMOS pair in the same sample is 16.3 mV apart.
 
-Fix: none yet. Exact read-back under mismatch needs a smaller comparator offset (a larger input pair, or a trim), which the specification does not ask for: its memory_readback row is judged without mismatch and is met at every corner, and a one-hot read that misses by one count is within the code-error limit of 1 LSB. The finding stands in signoff/pending.
+Fix: the comparator is resized for a smaller offset (entry on the offset at 70 C), and the mismatch runs hold short steps around each regeneration. The finding stands in signoff/pending until make mismatch reads every row back.
 
-Rerun (2026-12-26, the present benches, VDD straight from its source, ``signoff sim signoff/column.toml memory --corner tt --samples 30``): 29 of 30 samples read all 16 rows back, samples 25 and 30 among them. Sample 29 again read each of its twelve stored ones as 0 and its four zeros right, with the lines' smallest margin 0.458 LSB, so its comparator's offset in the column is beyond about 5.9 mV; comparator_offset's own sample 29 has the largest offset of its 30 samples, +4.63 mV on estimated line loads. That sample also drew 0.829 uW against 0.497 to 0.509 uW for the others, the excess from VDD, which was not traced. The finding stands in signoff/pending with these figures.
+Rerun (2026-12-26, the benches of that time, VDD straight from its source, ``signoff sim signoff/column.toml memory --corner tt --samples 30``): 29 of 30 samples read all 16 rows back, samples 25 and 30 among them. Sample 29 again read each of its twelve stored ones as 0 and its four zeros right, with the lines' smallest margin 0.458 LSB. It drew 0.829 uW against 0.497 to 0.509 uW for the others, the excess from VDD: the frozen latch of the next entry.
+
+A balanced latch frozen by the integrator
+-----------------------------------------
+
+In the memory deck's sample 29 at tt (commit 79e4319, gear at ``reltol=1e-3`` with a 10 ns maximum step; rerun of 2026-12-26 with the latch outputs saved) 12 of the 80 evaluations never decided: from each CMPCLK rise to its fall out_p stayed at 0.418 V and out_n at 0.431 V, the latch's balance point, with about 7 uA from VDD, and DEC kept its previous value. Those were the trials D = 1 of the twelve stored ones. The deck cut at 6.2 us took 3210 accepted time points and 57 s. With breakpoints every 50 ps from 8 ns to 19 ns after each CMPCLK rise (steps of at most 27 ps there) the latch parted at 4.0141 us and 6.0142 us, 13.0 ns after the rise, against 8 to 12 ns for the other decisions, and the run took 12888 time points and 135 s, about 970 points and 7.8 s more for each window. Both decisions came out low, so both rows still read 0.
+
+Cause: the latch's nodes hold about 2 fC, under ngspice's chgtol of 10 fC, so the truncation error does not bound the step on them, and with steps of nanoseconds the gear rule damps the latch's unstable mode. A latch whose input lies within about a millivolt of its trip point then sits at its balance point for the whole evaluation.
+
+Fix: every deciding bench counts the evaluations in which neither latch output crossed VDD/2 before CMPCLK fell (undecided, a row of at most 0 wherever the bench runs), and a measurement that finds one fails. Short steps are forced only where a decision can fall within a few millivolts of its trip point: the bisections of comparator_offset and comparator_line, and the mismatch runs of make mismatch. The nominal conversion benches keep their steps under the margin row and the count.
 
 Timestep collapse at the supply ramp and on node vdd
 ----------------------------------------------------
