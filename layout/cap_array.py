@@ -70,7 +70,7 @@ def stack(cx, cy, first, last, pads=()):
 
 def plate_stack(cx, cy):
     """From the plate's metal1 up to its metal5, with pads of the minimum area."""
-    stack(cx, cy, 1, 4, [(f"Metal{n}", (cx - 0.11, cy - 0.24, cx + 0.11, cy + 0.42)) for n in (2, 3, 4)])
+    stack(cx, cy, 1, 4, [(f"Metal{metal}", (cx - 0.11, cy - 0.24, cx + 0.11, cy + 0.42)) for metal in (2, 3, 4)])
 
     # via4 goes to the upper end of the pad, since the bitcell's stack is below its shortened plate
     via("Via4", cx, cy + 0.22)
@@ -141,14 +141,14 @@ def read_port(x, y, row, rrst, gate_to_vss=False, tap=True):
 
 def bitcell(x, y, row):
     read_port(x, y, f"ROW{row}", f"RRST{row}")
-    a = 0.22
-    mos("nmos", 0.3, NMOS_X + x, y + a + 0.57)
-    mos("nmos", 0.2, NMOS_X + x, y + a + 1.08)
-    b = a + 2.16
-    mos("nmos", 0.3, NMOS_X + x, y + b)
-    mos("nmos", 0.2, NMOS_X + x, y + b + 0.51)
-    mos("pmos", 0.15, PMOS_X + x, y + a + 0.54)
-    mos("pmos", 0.15, PMOS_X + x, y + b - 0.03)
+    lower_half = 0.22
+    mos("nmos", 0.3, NMOS_X + x, y + lower_half + 0.57)
+    mos("nmos", 0.2, NMOS_X + x, y + lower_half + 1.08)
+    upper_half = lower_half + 2.16
+    mos("nmos", 0.3, NMOS_X + x, y + upper_half)
+    mos("nmos", 0.2, NMOS_X + x, y + upper_half + 0.51)
+    mos("pmos", 0.15, PMOS_X + x, y + lower_half + 0.54)
+    mos("pmos", 0.15, PMOS_X + x, y + upper_half - 0.03)
 
     # qb gate line from the pull-down through the pull-up to the read pmos, contact beyond it
     box("GatPoly", x + 1.48, y + 1.13, x + 1.815, y + 1.26)
@@ -181,8 +181,8 @@ def bitcell(x, y, row):
     stack(x + RAIL_B, y + 3.61, 1, 3, [("Metal2", (x + 0.44, y + 3.40, x + 0.88, y + 3.76))])
 
     # supplies of the latch
-    stack(x + RAIL_VSS, y + b + 0.15, 1, 3, [("Metal1", (x + 1.0, y + 2.375, x + 1.3, y + 2.685)),
-                                              ("Metal2", (x + 1.045, y + 2.2, x + 1.255, y + 2.9))])
+    stack(x + RAIL_VSS, y + upper_half + 0.15, 1, 3, [("Metal1", (x + 1.0, y + 2.375, x + 1.3, y + 2.685)),
+                                                       ("Metal2", (x + 1.045, y + 2.2, x + 1.255, y + 2.9))])
     stack(x + RAIL_VDD, y + 0.91, 1, 3, [("Metal1", (x + 1.92, y + 0.76, x + 2.22, y + 1.06)),
                                           ("Metal2", (x + 1.965, y + 0.46, x + 2.175, y + 1.16))])
 
@@ -193,9 +193,9 @@ def offset_cell(x, y):
 
 
 def dac_cell(x, y, select, port):
-    a = 0.3
-    mos("nmos", 0.15, NMOS_X + x, y + a)
-    mos("pmos", 0.3, PMOS_X + x, y + a + 0.03)
+    inverter = 0.3
+    mos("nmos", 0.15, NMOS_X + x, y + inverter)
+    mos("pmos", 0.3, PMOS_X + x, y + inverter + 0.03)
     mos("nmos", 0.3, NMOS_X + x, y + 1.38)
     mos("pmos", 0.6, PMOS_X + x, y + 1.38)
 
@@ -293,7 +293,7 @@ def main():
     top_y = SLOTS * PITCH
     bits = 16
     offset_slot = 2 + bits
-    groups = [(k, 1 << k) for k in range(5)]
+    groups = [(group, 1 << group) for group in range(5)]
 
     # dummies and both lines' rails
     for x, mirrored in ((0, False), (replica_x, True)):
@@ -328,10 +328,10 @@ def main():
         replica_cell(replica_x, y + (0.5 if slot == offset_slot else 0))
 
     slot = offset_slot + 1
-    for k, count in groups:
+    for group, count in groups:
         first = slot
         for _ in range(count):
-            dac_cell(0, slot * PITCH, f"SEL{k}", slot == first)
+            dac_cell(0, slot * PITCH, f"SEL{group}", slot == first)
             slot += 1
         box("Metal3", RAIL_A - 0.1, first * PITCH + 0.3, RAIL_A + 0.1, slot * PITCH - 0.3)
 
