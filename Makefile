@@ -56,17 +56,20 @@ signoff: logic generated layout
 check: test signoff
 
 # main job: one transistor-level sweep at tt, code against popcount; signoff's rows follow the table,
-# and its whole output stays in build/sweep_tt.log
-SWEEP_RUN := build/signoff/column.sim.conversion_500k/spec/conversion_500k/tt
+# and its whole output stays in build/sweep_tt.log. The build steps run in a silent make so that
+# nothing but the table and the rows is printed.
+SWEEP_OUT := build/sweep_tt
+SWEEP_RUN := $(SWEEP_OUT)/spec/conversion_500k/tt
 
-sweep: logic layout
-	signoff sim signoff/column.toml conversion_500k --corner tt -j 1 > build/sweep_tt.log 2>&1 \
-	  || { cat build/sweep_tt.log; exit 1; }
-	$(TCLSH) meas/code_error.tcl --vdd 1.2 --wave $(SWEEP_RUN)/conversion.txt \
-	  --levels tests/cases/conversion_500k/levels.txt --table build/sweep_tt.csv > /dev/null
+sweep:
+	@$(MAKE) -s --no-print-directory logic layout
+	@signoff sim signoff/column.toml conversion_500k --corner tt -j 1 --out $(SWEEP_OUT) > $(SWEEP_OUT).log 2>&1 \
+	  || { cat $(SWEEP_OUT).log; exit 1; }
+	@$(TCLSH) meas/code_error.tcl --vdd 1.2 --wave $(SWEEP_RUN)/conversion.txt \
+	  --levels tests/cases/conversion_500k/levels.txt --level-table $(SWEEP_OUT).csv > /dev/null
 	@echo "code against popcount: conversion_500k at tt, whole column with the extracted array"
-	@column -s, -t build/sweep_tt.csv
-	@grep '^row ' build/sweep_tt.log
+	@column -s, -t $(SWEEP_OUT).csv
+	@grep '^row ' $(SWEEP_OUT).log
 
 # off-current against channel length, a recorded run
 leakage:

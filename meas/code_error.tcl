@@ -1,23 +1,24 @@
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval code_error {
-    variable usage "usage: tclsh code_error.tcl --wave FILE --levels FILE --vdd VOLTS \[--table FILE\]"
+    variable usage "usage: tclsh code_error.tcl --wave FILE --levels FILE --vdd VOLTS \[--table FILE\] \[--level-table FILE\]"
     variable bits {code4 code3 code2 code1 code0}
 }
 
 proc code_error::options {arguments} {
     variable usage
-    set options [dict create table {}]
+    set options [dict create table {} level_table {}]
     if {[llength $arguments] % 2} {
         error "option [lindex $arguments end] has no value\n$usage"
     }
     foreach {name value} $arguments {
         switch -- $name {
-            --wave   { dict set options wave $value }
-            --levels { dict set options levels $value }
-            --vdd    { dict set options vdd $value }
-            --table  { dict set options table $value }
-            default  { error "unknown option $name\n$usage" }
+            --wave        { dict set options wave $value }
+            --levels      { dict set options levels $value }
+            --vdd         { dict set options vdd $value }
+            --table       { dict set options table $value }
+            --level-table { dict set options level_table $value }
+            default       { error "unknown option $name\n$usage" }
         }
     }
     foreach name {wave levels vdd} {
@@ -103,6 +104,26 @@ proc code_error::write_table {path rows {header {index n code error label}}} {
     close $channel
 }
 
+# one line a level, with every distinct code read at that level and its error
+proc code_error::level_rows {levels codes} {
+    set rows {}
+    for {set level 0} {$level <= 16} {incr level} {
+        set read {}
+        foreach entry $levels code $codes {
+            if {[lindex $entry 0] == $level} {
+                lappend read $code
+            }
+        }
+        set distinct [lsort -integer -unique $read]
+        set errors {}
+        foreach code $distinct {
+            lappend errors [expr {$code - $level}]
+        }
+        lappend rows [list $level [llength $read] [join $distinct " "] [join $errors " "]]
+    }
+    return $rows
+}
+
 proc code_error::main {arguments} {
     set options [options $arguments]
     set levels [levels [dict get $options levels]]
@@ -140,6 +161,9 @@ proc code_error::main {arguments} {
 
     if {[dict get $options table] ne {}} {
         write_table [dict get $options table] $rows
+    }
+    if {[dict get $options level_table] ne {}} {
+        write_table [dict get $options level_table] [level_rows $levels $codes] {n conversions code error}
     }
 
     puts "code_error_lsb = $overall"

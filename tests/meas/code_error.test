@@ -123,6 +123,20 @@ test code_error-table-1 {the table lists every conversion with its signed error}
     file delete $table_path
 } -result {18 index,n,code,error,label 1,0,0,0,pattern_1 10,9,8,-1,pattern_1}
 
+test code_error-table-2 {the level table gives each level once with its distinct codes and errors} -setup {
+    set table [file tempfile table_path]
+    close $table
+} -body {
+    meas_test::figures [code_error ce_unequal.wave ce_unequal.levels --level-table $table_path]
+    set channel [open $table_path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 4] [lindex $lines 9] \
+        [lindex $lines 13] [lindex $lines end]
+} -cleanup {
+    file delete $table_path
+} -result {18 n,conversions,code,error 0,2,0,0 {3,2,3 4,0 1} {8,2,6 9,-2 1} {12,2,9 12,-3 0} 16,2,16,0}
+
 # failing inputs
 
 test code_error-fail-1 {a missing wave file fails} -body {
