@@ -85,11 +85,13 @@ crossings: logic layout
 	  signoff/column.toml | sed '1s|.*|include = "tools/crossing_corners.toml"|' > build/crossings/column.toml
 	signoff sim build/crossings/column.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings/runs
 
-# outside CI: fixed-seed mismatch samples of the level sweep, and the memory read with every offset sample
+# outside CI: fixed-seed mismatch samples with short steps around each regeneration; every sample's
+# figures stay in its run folder, failures too
 mismatch: logic layout
 	status=0; \
-	signoff sim signoff/column.toml conversion_500k --corner tt,ss_cold --samples 10 --out build/mismatch/sweep || status=1; \
-	signoff sim signoff/column.toml memory --corner tt --samples 30 --out build/mismatch/memory || status=1; \
+	signoff sim signoff/column.toml mismatch_500k --corner tt,ss_cold,ff_hot --samples 10 --out build/mismatch/sweep || status=1; \
+	signoff sim signoff/column.toml mismatch_memory --corner tt,ff_hot --samples 30 --out build/mismatch/memory || status=1; \
+	signoff sim signoff/column.toml comparator_offset --corner ss_cold --samples 30 --out build/mismatch/offset || status=1; \
 	exit $$status
 
 # outside CI: the model's transfer curve and code histogram over fixed-seed random vectors, with

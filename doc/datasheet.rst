@@ -198,9 +198,9 @@ The unit array, cap_array, is drawn by layout/cap_array.py from the kit's PCells
 
 .. figure:: plots/cap_array.png
 
-   The lower end of the drawn array: dummies, then bitcells 0 to 2 on CL (left) and replica cells on RL (right). Drawn by layout/plot_cap_array.py from build/layout/cap_array.gds.
+   The drawn array in two halves, slots 0 to 25 (left) and 26 to 51 (right), CL's column on the left of each and RL's on the right, with its ports. Drawn by layout/plot_cap_array.py from build/layout/cap_array.gds.
 
-.. list-table:: Drawn array, extracted (signoff/cap_array.toml, CI run of 2026-12-25)
+.. list-table:: Drawn array, extracted (signoff/cap_array.toml and the bench layout_rules, CI_RUN)
    :header-rows: 1
 
    * - Figure
@@ -216,7 +216,7 @@ The unit array, cap_array, is drawn by layout/cap_array.py from the kit's PCells
      - 0.465 at tt (0.463 at ss_cold, 0.468 at ff_hot)
      - 0.43 to 0.49 (design 0.46)
    * - worst sum of switching-net coupling times swing, ff_hot
-     - 0.016 LSB
+     - 0.0179 LSB
      - 0.07 LSB
    * - worst bitcell plate's coupling to the other plates
      - 0.0034 LSB at tt (0.0036 at ff_hot)
@@ -228,7 +228,7 @@ The unit array, cap_array, is drawn by layout/cap_array.py from the kit's PCells
      - 286 fF (309 fF to 263 fF)
      - reported
    * - farthest N+ point from a substrate tie (LU.b), and wide-line spacing markers
-     - 4.044 um, 0 (layout/rules.py in make test)
+     - 4.044 um, 0 (bench layout_rules, layout/rules.py on the drawn GDS)
      - 20 um, 0
 
 The fault dac_top_plate, a DAC unit whose top plate misses the line, fails the array's LVS in the same run.
@@ -535,173 +535,11 @@ Read-back holds while the comparator's offset stays within the residue that a on
 CI time
 ~~~~~~~
 
-Each whole-column bench gives ``.tran`` its maximum step (10 ns; 40 ns at 50 kS/s, where 72 of every 80 cycles are idle), runs the conversion and memory benches under gear at ``reltol=1e-3`` with the KLU solver and VDD straight from its source (behind 1 ohm, the Newton iterates of node VDD flipped every bitcell at once or stopped runs; the trapezoidal rule rang; doc/failures.rst), and simulates every level once from fixed-seed patterns plus the all-ones and history cases, 28 conversions at 500 kS/s and 1 MS/s. The comparator's offset is one bisection of 11 decisions after a polarity step. In four conversions at tt, before the array was drawn, the maximum step of 10 ns took 165 s against 190 s without it, with the same codes and a power of 0.50697 uW against 0.50653 uW; ``reltol=1e-3`` then took 90 s against 165 s at 1e-4, with a smallest margin of 0.39765 LSB against 0.39750 LSB and a power of 0.50549 uW against 0.50697 uW. ngspice bounds a capacitor's truncation error by reltol times the larger of its charge and ``chgtol`` (1e-14 C by default), so on the femtofarad nodes the bound is set by chgtol alone; at ``chgtol=3e-15`` the whole-column runs took 15 % to 38 % longer and gave smallest margins 0.004 LSB higher at tt (0.4612 against 0.4572 LSB at 500 kS/s, 0.4614 against 0.4574 LSB at 50 kS/s; 0.4615 LSB at ``chgtol=1e-15``), with the same codes and powers within 0.4 % (copies of the CI run folders of commit bae91fd, 2026-12-26). The benches keep the default, so the margins that they print are about 0.004 LSB low.
+Each whole-column bench gives ``.tran`` its maximum step (10 ns; 40 ns at 50 kS/s, where 72 of every 80 cycles are idle) and solves under gear at ``reltol=1e-3`` with KLU, for the reasons in doc/failures.rst. conversion_500k and conversion_1m simulate every level once from fixed-seed patterns, conversion_500k with the all-ones and history cases too. Only the benches with a power row (conversion_500k, conversion_50k) carry the kit buffers on the X and write pins. tools/bench_times.tcl prints the time of every run at the end of ``make signoff``.
 
-The table gives the time of each run in the CI run of 2026-12-26 at commit 6766589, read from the run folders by tools/bench_times.tcl, which ``make signoff`` prints last. Each bench's ``minutes`` in signoff/column.toml is at least twice its longest time here.
+CI_TIME_PARAGRAPH
 
-.. list-table:: Time of each run, CI run of 2026-12-26 at commit 6766589 (minutes of one core)
-   :header-rows: 1
-
-   * - Run
-     - Bench
-     - Corner
-     - Minutes
-   * - column
-     - comparator_line
-     - fs_hot
-     - 3.6
-   * - column
-     - comparator_line
-     - ss_cold
-     - 4.0
-   * - column
-     - comparator_offset
-     - tt
-     - 13.0
-   * - column
-     - comparator_timing
-     - ff_hot
-     - 0.4
-   * - column
-     - comparator_timing
-     - fs_hot
-     - 0.3
-   * - column
-     - comparator_timing
-     - sf_cold
-     - 0.3
-   * - column
-     - comparator_timing
-     - ss_cold
-     - 0.3
-   * - column
-     - comparator_timing
-     - tt
-     - 0.4
-   * - column
-     - conversion_1m
-     - ff_hot
-     - 8.3
-   * - column
-     - conversion_1m
-     - fs_hot
-     - 7.8
-   * - column
-     - conversion_1m
-     - sf_cold
-     - 7.7
-   * - column
-     - conversion_1m
-     - ss_cold
-     - 7.7
-   * - column
-     - conversion_1m
-     - tt
-     - 7.9
-   * - column
-     - conversion_500k
-     - ff_hot
-     - 9.4
-   * - column
-     - conversion_500k
-     - fs_hot
-     - 8.8
-   * - column
-     - conversion_500k
-     - sf_cold
-     - 9.3
-   * - column
-     - conversion_500k
-     - ss_cold
-     - 8.7
-   * - column
-     - conversion_500k
-     - tt
-     - 8.9
-   * - column
-     - conversion_50k
-     - ff_hot
-     - 11.4
-   * - column
-     - conversion_50k
-     - ss_cold
-     - 11.4
-   * - column
-     - conversion_50k
-     - tt
-     - 11.7
-   * - column
-     - droop
-     - ff_hot
-     - 3.7
-   * - column
-     - flow
-     - tt
-     - 1.8
-   * - column
-     - logic
-     - tt
-     - 0.0
-   * - column
-     - memory
-     - ff_hot
-     - 4.5
-   * - column
-     - memory
-     - fs_hot
-     - 4.3
-   * - column
-     - memory
-     - sf_cold
-     - 4.7
-   * - column
-     - memory
-     - ss_cold
-     - 4.4
-   * - column
-     - memory
-     - tt
-     - 4.6
-   * - column
-     - model
-     - tt
-     - 16.4
-   * - column
-     - model_budget
-     - tt
-     - 1.0
-   * - fault comparator_half_width
-     - model_budget
-     - tt
-     - 1.0
-   * - fault hold_flag_without_reset
-     - logic
-     - tt
-     - 0.0
-   * - fault reset_gate_to_vref
-     - droop
-     - ff_hot
-     - 3.2
-   * - fault trial_bit_kept
-     - logic
-     - tt
-     - 0.0
-   * - cap_array
-     - array_caps
-     - ff_hot
-     - 0.0
-   * - cap_array
-     - array_caps
-     - ss_cold
-     - 0.0
-   * - cap_array
-     - array_caps
-     - tt
-     - 0.0
-
-``make check`` ran for 34 minutes on 8 cores (2037 s) and ended with SIGNOFF PASS for the drawn array and for the column, exit 0, with 191.2 CPU-minutes added up from the runs, over the budget of 180; ci_time stands in signoff/pending. The whole-column benches are 158 of them: conversion_500k 45.1, conversion_1m 39.4, conversion_50k 34.5, memory 22.5 and the bench model 16.4, whose two whole-column runs took 4.6 and 10.7 minutes. The same commit ran CI once before, beside the 30 memory samples of make mismatch on the same 8 cores, and took 63 minutes and 419 CPU-minutes with the same figures, so the runs' times grow with the load of the machine; the CI run of commit bae91fd, read again with the mended tools/bench_times.tcl, added up to 178.5 CPU-minutes (doc/failures.rst). On two cores the runs of the last CI would take at least 96 minutes if they packed evenly, within CI's 120.
-
-The conversion benches contain:
+conversion_500k contains the groups below, 28 conversions. conversion_1m contains fifteen_weights and the all_inputs case of n = 16, 17 conversions:
 
 .. list-table::
    :header-rows: 1

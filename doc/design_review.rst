@@ -44,7 +44,7 @@ First review
      - Two units in series for the offset cell left a node with no DC path, and its parasitic made the half unit 0.46 to 0.48.
      - moderate
      - One cap_cmim of 1.26 um square (0.502 of a unit).
-     - The whole-column benches start from their operating point with no shunt option. Both lines take VREF from an initial condition there, because the logic's outputs are low at that point.
+     - The whole-column benches start from their operating point with no shunt option. Both lines take an initial condition there (ground), because the logic's outputs are low at that point and the lines float until the first reset.
    * - R7
      - The 50 kS/s bench simulates ten times the time of the 500 kS/s one and CI was unbudgeted.
      - moderate
@@ -132,7 +132,7 @@ The landed column was read as a design review (netlists, benches, measurements, 
      - Switching wires coupled onto the floating line, 0.35 fF a DAC cell, and a sum over 51 nets could reach 0.3 LSB.
      - serious
      - Metal5 plates cover the lower metals, switching wires cross the gaps only at right angles, and a VSS Metal5 shield lies in every gap. The shield came from the first extraction, where neighbouring row plates coupled 0.71 fF and turned n = 8 into 9 (doc/failures.rst).
-     - array_caps: coupling_sum_lsb 0.016 LSB at ff_hot against 0.07, row_plate_coupling_lsb 0.0036 LSB against 0.03, both project rows of signoff/cap_array.toml.
+     - array_caps: coupling_sum_lsb 0.016 LSB at ff_hot against 0.07 (0.0179 with the unit charge taken from the extracted unit, case M8), row_plate_coupling_lsb 0.0036 LSB against 0.03, both project rows of signoff/cap_array.toml.
    * - L3
      - RRST leaves 0.2 LSB on undriven W = 0 plates, twice its first budget line.
      - serious against the budget

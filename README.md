@@ -70,4 +70,6 @@ The project needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Ver
 | meas/ | the code-error, margin, droop, read-back and array-capacitance measurements in Tcl |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), Icarus testbenches, and the stimuli under tests/cases/, written by tools/make_cases.tcl |
 | signoff/ | the configurations (column.toml for the column, cap_array.toml for the drawn array), the copies of the locked limits and the pending list |
-| doc/ | datasheet, design review and failures |
+| tools/ | make_cases.tcl, which writes the bench stimuli, bench_times.tcl, which tables the time of each run, crossing_corners.toml for make crossings, and plot_datasheet.py for the datasheet's plots |
+| .ci/ | run, the CI entry point: installs what the project uses and runs `make check` |
+| doc/ | datasheet, comparator, design review and failures |

@@ -4,7 +4,7 @@ The unit array `cap_array` is drawn by cap_array.py from the PDK's PCells (cap_c
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cap_array.py
 
-It is run from the project root and writes build/layout/cap_array.gds. The same command with plot_cap_array.py draws doc/plots/cap_array.png, which shows the lower end of the array, from that GDS.
+It is run from the project root and writes build/layout/cap_array.gds. The same command with plot_cap_array.py draws doc/plots/cap_array.png, the whole array in two halves with its ports and a legend of the layers, from that GDS.
 
 ## Floorplan
 

@@ -6,7 +6,7 @@ Every figure is printed on stdout as `name = value`. Any error in the input stop
 
 ## Code error
 
-    tclsh meas/code_error.tcl --wave FILE --levels FILE --vdd VOLTS [--table FILE]
+    tclsh meas/code_error.tcl --wave FILE --levels FILE --vdd VOLTS [--table FILE] [--level-table FILE]
 
 The wave file must contain `valid` and `code4` to `code0`. The logic threshold is half of `--vdd`, the supply of that run. Each complete pulse of `valid` is one conversion, and its code is read at the middle of the pulse, halfway between the rising and falling crossings. A pulse that is already high at the start of the file or still high at its end is ignored, with a note on stderr.
 
@@ -19,7 +19,7 @@ The levels file gives the expected popcount of one conversion a line, in the ord
 | `conversions` | number of conversions |
 | `code_error_mean_lsb` | mean of code - n, whose sign shows the direction of a systematic error |
 
-With `--table`, a CSV file is written with one row a conversion and the columns `index`, `n`, `code`, `error` (signed) and `label`. It needs the csv package of tcllib.
+With `--table`, a CSV file is written with one row a conversion and the columns `index`, `n`, `code`, `error` (signed) and `label`. With `--level-table`, one row a level from n = 0 to 16, with the columns `n`, `conversions`, `code` and `error` (a level read as more than one code lists each). Both need the csv package of tcllib.
 
 ## Comparator evaluations
 

@@ -70,7 +70,7 @@ VDD and VSS are not connected inside, because the bridges take their levels from
 
 From the 50 % point of clk to the 50 % point of an output the delay is 0.35 to 0.56 ns, because adc_bridge sees a crossing only at the next time point of the transient.
 
-At the operating point every output of sar_logic is low, since d_cosim delays its first events. RESET is low there, so a line behind a reset switch floats and the operating point fails. A bench must give such nodes an initial condition (`.ic v(line)={vref}`).
+At the operating point every output of sar_logic is low, since d_cosim delays its first events. RESET is low there, so a line behind a reset switch floats and the operating point fails. A bench must give such nodes an initial condition (the whole-column benches set both lines to ground).
 
 The model line names the compiled file as `$ROOT/build/logic/sar_cosim.vvp`. signoff replaces `$ROOT` with the project root in a deck and in every file that it includes, and links the file into the run folder, because ngspice lowers the case of a string in sim_args. A plain ngspice run expands `$ROOT` in an .include path from the environment, but not in sim_args. There Icarus reports that it cannot open the file and d_cosim runs with no ports, so by hand a copy with the path written out must be used.
 
@@ -80,7 +80,6 @@ The model line names the compiled file as `$ROOT/build/logic/sar_cosim.vvp`. sig
 |---|---|---|
 | tests/logic/sar_control_tb.sv | every level from 0 to 16 at both speeds against a behavioural comparator (dec = trial <= n), every output in both halves of every cycle, and an asynchronous reset in a decide cycle | failures = 0 |
 | tests/logic/reset_tb.sv | three copies from power-up with every input at 0, 1 and x, through reset and 170 cycles after it; counts the outputs and the bits of the state registers (cycle, holding, hold_count, bit_mask, compute_rise, compute_fall, decide) of each copy that were ever x or z after reset | unknown_outputs = 0, unknown_registers = 0 |
-| tests/logic/cosim_check.cir | sar_logic in ngspice at tt, three conversions at 500 kS/s and two at 50 kS/s, decisions from a PWL source for codes 22, 9, 16, 0 and 13 | codes_ok = 1, trials_ok = 1, 5 valid and 25 cmpclk pulses, periods 2 us and 20 us |
 
 tests/logic/run.sh builds and runs both Icarus testbenches (`make logic-test`) and prints failures, unknown_outputs and unknown_registers. It exits non-zero when either fails to compile or run, or a figure is missing. Icarus takes the else branch of a condition that is x, so a register without reset whose x only steers an if leaves every output known. The reset test therefore looks at the state registers too, and the planted fault tests/faults/hold_flag_without_reset.patch (the hold flag without its reset) must raise unknown_registers while unknown_outputs stays 0. The clock gate's latch is left out: the kit's gate has no reset, and decide holds cmpclk low until the latch has seen a high phase of clk.
 
