@@ -6,9 +6,13 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas margin.tcl]
 
+# one random vector a column: code errors come from the few columns whose offset exceeds the margin, and
+# 10,000 columns sample that tail a hundred times more finely than a hundred columns would
 namespace eval model {
     variable root $::root
     variable times {}
+    variable mismatch_samples 30
+    variable vectors_per_column 1
 }
 
 proc model::environment {name} {
@@ -67,10 +71,13 @@ proc model::logic_include {folder} {
 }
 
 # one ngspice run of a deck made of the corner's header, the blocks and the bench's own files
-proc model::spice {name title includes} {
+proc model::spice {name title includes {header {}}} {
     variable root
     set folder [environment SIGNOFF_DIR]
-    set lines [list "$title" ".include [environment SIGNOFF_HEADER]" ".include [environment SIGNOFF_NETLIST]"]
+    if {$header eq {}} {
+        set header [environment SIGNOFF_HEADER]
+    }
+    set lines [list "$title" ".include $header" ".include [environment SIGNOFF_NETLIST]"]
     foreach path $includes {
         if {[file pathtype $path] ne "absolute"} {
             set path [file join $root $path]
@@ -169,8 +176,88 @@ proc model::line_terms {wave_path decisions_path} {
         droop_lsb_per_us [expr {$drift / ($span * 1e6)}]]
 }
 
+# the corner's header with the kit's mismatch section of each library that has one, drawing sample seed
+proc model::mismatch_header {text seed} {
+    set lines {}
+    set transistors 0
+    set seeds 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.lib\s+("?)(\S+?)\1\s+(\w+)\s*$} $line -> quote path section]} {
+            if {[library_has $path ${section}_mismatch]} {
+                set line ".lib $path ${section}_mismatch"
+                if {[string match -nocase cornerMOSlv.lib [file tail $path]]} {
+                    incr transistors
+                }
+            }
+        } elseif {[regexp -nocase {^\s*\.options?\s+seed=\d+(.*)$} $line -> rest]} {
+            set line ".option seed=$seed$rest"
+            incr seeds
+        }
+        lappend lines $line
+    }
+    if {$transistors != 1} {
+        error "the header loads no low-voltage MOS section that has a mismatch twin"
+    }
+    if {$seeds != 1} {
+        error "the header has $seeds lines .option seed=N, expected one"
+    }
+    join $lines \n
+}
+
+proc model::library_has {path section} {
+    if {![file readable $path]} {
+        error "model library $path cannot be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regexp -nocase -line "^\\s*\\.lib\\s+$section\\s*$" $text
+}
+
+# mean and sigma (n - 1) of the samples' offsets; equal samples mean that mismatch did not act
+proc model::offset_statistics {offsets} {
+    set count [llength $offsets]
+    if {$count < 2} {
+        error "$count offset samples, at least two are needed for a sigma"
+    }
+    set sum 0.0
+    foreach offset $offsets {
+        if {![string is double -strict $offset]} {
+            error "offset sample $offset is not a number"
+        }
+        set sum [expr {$sum + $offset}]
+    }
+    set mean [expr {$sum / $count}]
+    set square 0.0
+    foreach offset $offsets {
+        set square [expr {$square + ($offset - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($square / ($count - 1))}]
+    if {$sigma == 0} {
+        error "all $count offset samples are equal, so mismatch did not act"
+    }
+    list $mean $sigma
+}
+
+# the comparator's offset over fixed-seed mismatch samples of a deck of its own
+proc model::offset_mismatch {samples} {
+    set folder [environment SIGNOFF_DIR]
+    set channel [open [environment SIGNOFF_HEADER]]
+    set text [read $channel]
+    close $channel
+    set offsets {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        set name [format mismatch_%02d $seed]
+        set header [file join $folder $name.header.spice]
+        write_file $header "[mismatch_header $text $seed]\n"
+        set figures [spice $name "model comparator offset, mismatch sample $seed" [list bench/model_mismatch.inc] $header]
+        lappend offsets [figure $figures offset_mv $name]
+    }
+    offset_statistics $offsets
+}
+
 # block runs at the corner, and the model's parameter file from them
-proc model::parameters {} {
+proc model::parameters {{mismatch_samples 0}} {
     set folder [environment SIGNOFF_DIR]
     spiceinit $folder
     set parameters [timed blocks_lines {
@@ -188,6 +275,12 @@ proc model::parameters {} {
         spice noise "model comparator noise, estimate from .noise" [list bench/comparator_noise.inc]
     }]
     dict set parameters noise_uv [figure $noise noise_uv noise]
+    if {$mismatch_samples > 0} {
+        lassign [timed blocks_mismatch {offset_mismatch $mismatch_samples}] mean sigma
+        dict set parameters offset_mean_mv $mean
+        dict set parameters offset_sigma_mv $sigma
+        puts "offset_samples = $mismatch_samples"
+    }
 
     set text {}
     dict for {name value} $parameters {
@@ -220,7 +313,7 @@ proc model::compile {folder} {
     return $compiled
 }
 
-# one model run; each result is {n code last_trial line_lsb estimate}
+# one model run; each result is {n code last_trial line_lsb estimate offset_mv}
 proc model::run_model {compiled params name arguments} {
     set folder [file dirname $compiled]
     set results [file join $folder $name.results]
@@ -240,32 +333,68 @@ proc model::run_model {compiled params name arguments} {
             dict set taken $key $value
         }
     }
+    list $taken [read_results $results]
+}
+
+proc model::read_results {path} {
+    if {![file readable $path]} {
+        error "results file $path cannot be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    parse_results $text $path
+}
+
+proc model::parse_results {text path} {
     set rows {}
-    set channel [open $results]
-    foreach line [split [read $channel] \n] {
+    foreach line [split $text \n] {
         if {[string trim $line] eq {}} continue
         set fields [wave::fields $line]
-        if {[llength $fields] != 5} {
-            error "$results: unreadable line $line"
+        if {[llength $fields] != 6} {
+            error "$path: unreadable line $line"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "$path: unreadable line $line"
+            }
         }
         lappend rows $fields
     }
+    if {$rows eq {}} {
+        error "$path holds no conversion"
+    }
+    return $rows
+}
+
+proc model::read_parameters {path} {
+    set channel [open $path]
+    set text [read $channel]
     close $channel
-    return [list $taken $rows]
+    parse_parameters $text $path
+}
+
+proc model::parse_parameters {text path} {
+    set parameters [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq {}} continue
+        set fields [wave::fields $line]
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
+            error "$path: unreadable line $line"
+        }
+        dict set parameters {*}$fields
+    }
+    return $parameters
 }
 
 # every parameter written must come back from the model as taken
 proc model::check_taken {params taken} {
-    set channel [open $params]
-    foreach line [split [read $channel] \n] {
-        if {[string trim $line] eq {}} continue
-        lassign [wave::fields $line] name value
+    foreach name [dict keys [read_parameters $params]] {
         if {![dict exists $taken $name]} {
             error "the model did not take $name"
         }
         puts "$name = [wave::plain [wave::to_number [dict get $taken $name]]]"
     }
-    close $channel
 }
 
 proc model::levels {path} {
@@ -329,23 +458,59 @@ proc model::code_error {rows} {
     return $worst
 }
 
-# signal: variance of n over the vectors; noise: mean square of the estimate of n at the last decision less n
-proc model::snr_db {rows} {
+# signal: variance of n over the vectors; noise: mean square of the code less n, and for the line, of the
+# estimate of n at the last decision less n
+# with no code wrong, snr_db is a lower bound: the mean square is taken as 3 / count, the one-sided 95 %
+# limit on the rate of one-count errors when none is seen
+proc model::snr {rows} {
     set count [llength $rows]
+    if {$count < 2} {
+        error "$count conversions are too few for an snr"
+    }
     set sum 0.0
     set square 0.0
-    set error 0.0
+    set code_error 0.0
+    set line_error 0.0
+    set wrong 0
     foreach row $rows {
         lassign $row n code trial line estimate
         set sum [expr {$sum + $n}]
         set square [expr {$square + $n * $n}]
-        set error [expr {$error + ($estimate - $n) ** 2}]
+        set code_error [expr {$code_error + ($code - $n) ** 2}]
+        set line_error [expr {$line_error + ($estimate - $n) ** 2}]
+        if {$code != $n} {
+            incr wrong
+        }
     }
     set variance [expr {$square / $count - ($sum / $count) ** 2}]
-    if {$error == 0} {
-        error "the model's estimate has no error at all, so the snr is unbounded"
+    if {$variance <= 0} {
+        error "n does not vary over the conversions"
     }
-    expr {10 * log10($variance / ($error / $count))}
+    if {$line_error == 0} {
+        error "the estimate on the line has no error at all, so its snr is unbounded"
+    }
+    set bound [expr {$wrong == 0}]
+    if {$bound} {
+        set code_error 3.0
+    }
+    dict create \
+        snr_db [expr {10 * log10($variance / ($code_error / $count))}] \
+        snr_lower_bound $bound \
+        wrong_codes $wrong \
+        line_snr_db [expr {10 * log10($variance / ($line_error / $count))}]
+}
+
+# sigma of the offsets of the simulated columns, one entry a column
+proc model::column_offsets {rows vectors_per_column} {
+    set offsets {}
+    set index 0
+    foreach row $rows {
+        if {$index % $vectors_per_column == 0} {
+            lappend offsets [lindex $row 5]
+        }
+        incr index
+    }
+    offset_statistics $offsets
 }
 
 proc model::main {arguments} {
@@ -353,7 +518,9 @@ proc model::main {arguments} {
     set mode [lindex $arguments 0]
     switch -- $mode {
         compare {
-            set params [parameters]
+            variable mismatch_samples
+            variable vectors_per_column
+            set params [parameters $mismatch_samples]
             set folder [environment SIGNOFF_DIR]
             set compiled [compile $folder]
             set cases [file join $root tests cases]
@@ -362,7 +529,8 @@ proc model::main {arguments} {
                     [list +vectors=[file join $cases model_500k vectors.txt] +speed=0]]
                 set slow [run_model $compiled $params slow \
                     [list +vectors=[file join $cases conversion_50k vectors.txt] +speed=1]]
-                set random [run_model $compiled $params random [list +random=10000 +vector_seed=7421]]
+                set random [run_model $compiled $params random [list +random=10000 +vector_seed=7421 \
+                    +vectors_per_column=$vectors_per_column +column_seed=7423]]
                 list $fast $slow $random
             }] fast slow random
             check_taken $params [lindex $fast 0]
@@ -383,8 +551,21 @@ proc model::main {arguments} {
             puts "column_code_error_500k_lsb = [code_error $column_fast]"
             puts "column_code_error_50k_lsb = [code_error $column_slow]"
             puts "model_code_error_lsb = [code_error [concat [lindex $fast 1] [lindex $slow 1]]]"
-            puts "snr_db = [wave::plain [snr_db [lindex $random 1]]]"
+            set scores [snr [lindex $random 1]]
+            puts "snr_db = [wave::plain [dict get $scores snr_db]]"
+            puts "snr_lower_bound = [dict get $scores snr_lower_bound]"
+            puts "wrong_codes = [dict get $scores wrong_codes]"
+            puts "line_snr_db = [wave::plain [dict get $scores line_snr_db]]"
             puts "random_code_error_lsb = [code_error [lindex $random 1]]"
+
+            # the columns must have drawn the measured sigma, within 5 % for 10,000 of them
+            set drawn [lindex [column_offsets [lindex $random 1] $vectors_per_column] 1]
+            set measured [dict get [read_parameters $params] offset_sigma_mv]
+            if {abs($drawn / $measured - 1) > 0.05} {
+                error "the simulated columns drew an offset sigma of $drawn mV against $measured mV"
+            }
+            puts "columns = [expr {[llength [lindex $random 1]] / $vectors_per_column}]"
+            puts "column_offset_sigma_mv = [wave::plain $drawn]"
         }
         budget {
             set params [parameters]
@@ -469,7 +650,9 @@ proc model::records {arguments} {
     puts "code_error_lsb = [code_error $rows]"
 }
 
-if {[catch {model::main $argv} message]} {
-    puts stderr "model: $message"
-    exit 1
+if {[file normalize [info script]] eq [file normalize $argv0]} {
+    if {[catch {model::main $argv} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
 }

@@ -27,6 +27,8 @@ module column_model (
   real kickback_lsb;
   real droop_lsb_per_us;
   real offset_mv;
+  real offset_mean_mv;
+  real offset_sigma_mv;
   real noise_uv;
   integer noise_seed;
 
@@ -62,6 +64,8 @@ module column_model (
     kickback_lsb     = 0.0;
     droop_lsb_per_us = 0.0;
     offset_mv        = 0.0;
+    offset_mean_mv   = 0.0;
+    offset_sigma_mv  = 0.0;
     noise_uv         = 0.0;
     if (!$value$plusargs("noise_seed=%d", noise_seed)) noise_seed = 1;
 
@@ -79,6 +83,8 @@ module column_model (
           else if (name == "kickback_lsb")     kickback_lsb = value;
           else if (name == "droop_lsb_per_us") droop_lsb_per_us = value;
           else if (name == "offset_mv")        offset_mv = value;
+          else if (name == "offset_mean_mv")   offset_mean_mv = value;
+          else if (name == "offset_sigma_mv")  offset_sigma_mv = value;
           else if (name == "noise_uv")         noise_uv = value;
           else $fatal(1, "column_model: unknown parameter %0s in %0s", name, path);
           $display("column_model: %0s = %.9g", name, value);
@@ -95,6 +101,14 @@ module column_model (
     if (lsb_mv > 0.0) lsb_volts = lsb_mv * 1e-3;
     else              lsb_volts = vref / LINE_UNITS;
   endfunction
+
+  // another column of the population: its comparator offset drawn from the mismatch run's mean and sigma
+  task automatic draw_column(input integer seed);
+    integer draw;
+    if (offset_sigma_mv <= 0.0) $fatal(1, "column_model: a column is drawn without offset_sigma_mv");
+    draw = seed;
+    offset_mv = offset_mean_mv + offset_sigma_mv * $dist_normal(draw, 0, 1000000) * 1e-6;
+  endtask
 
   // write port: a bitcell follows wdata while its wordline is high
   always @(wwl or wdata)

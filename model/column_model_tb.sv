@@ -2,7 +2,8 @@
 
 // the model under sar_control, one conversion a vector, from +vectors=FILE (weights and inputs in
 // hex, one conversion a line) or from +random=COUNT fixed-seed words (+vector_seed=N); with
-// +uniform_levels the popcount of each random vector is drawn uniformly from 0 to 16
+// +uniform_levels the popcount of each random vector is drawn uniformly from 0 to 16, and with
+// +vectors_per_column=N every N random vectors go to a new column with its own offset (+column_seed=N)
 module column_model_tb;
 
   localparam real PERIOD = 250.0;
@@ -113,7 +114,7 @@ module column_model_tb;
     // icarus 13 miscounts $countones of an expression, so the word is counted from a variable
     products = weights & inputs;
     n = $countones(products);
-    $fdisplay(results, "%0d %0d %0d %.6f %.6f", n, code, last_trial, last_line, last_estimate);
+    $fdisplay(results, "%0d %0d %0d %.6f %.6f %.6f", n, code, last_trial, last_line, last_estimate, column.offset_mv);
   endtask
 
   initial begin : run
@@ -123,6 +124,8 @@ module column_model_tb;
     integer results;
     integer count;
     integer vector_seed;
+    integer vectors_per_column;
+    integer column_stream;
     integer file;
     integer fields;
     logic [15:0] weights;
@@ -146,7 +149,12 @@ module column_model_tb;
       $fclose(file);
     end else if ($value$plusargs("random=%d", count)) begin
       if (!$value$plusargs("vector_seed=%d", vector_seed)) vector_seed = 1;
+      if (!$value$plusargs("vectors_per_column=%d", vectors_per_column)) vectors_per_column = 0;
+      if (!$value$plusargs("column_seed=%d", column_stream)) column_stream = 1;
       for (int k = 0; k < count; k++) begin
+        // each column's seed comes from one stream: $dist_normal gives correlated draws from neighbouring seeds
+        if (vectors_per_column > 0 && k % vectors_per_column == 0)
+          column.draw_column($random(column_stream));
         if ($test$plusargs("uniform_levels")) begin
           level_vector(weights, inputs, vector_seed);
         end else begin
