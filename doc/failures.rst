@@ -323,3 +323,30 @@ tools/bench_times.tcl gave the bench model 28.2 minutes in the CI run of commit 
 Cause: the time of the file that a link names was read in place of the link's own.
 
 Fix: bench_times reads each file's own time (``file lstat``), with tests of a deck bench, of a command bench holding a link to a file two hours older, and of a folder without runs (tests/tools/bench_times.test). Read again so, that CI run added up to 178.5 CPU-minutes, not 191.4.
+
+A comparator's first decision after power-up is not its offset
+---------------------------------------------------------------
+
+The model's mismatch deck was first tried with one decision a transient, from power-up, to halve its time. Mismatch sample 1 (tt, run of 2026-12-26) then tripped at -0.15 mV, while the same deck with one decision before the one under test gave +1.74 mV, and the sample's input pair has a threshold shift of +2.99 mV. Releasing the lines 300 ns or 1 us after power-up gave -0.19 and -0.32 mV, and clearing DEC through RST changed nothing. With one earlier decision the result was 1.736 to 1.738 mV whether that decision came 220 ns, 2 us or 18 us before.
+
+Cause: an internal state of the comparator that only an evaluation sets. In the column every decision follows an earlier one.
+
+Fix: every offset deck decides once, with CL well below RL, before the decision under test.
+
+A brace expression inside a B-source came out wrong
+---------------------------------------------------
+
+In the same deck the level store's step was written as ``floor((time - {start+cycle+30n}) / {cycle})``. The bisection never left the preset level, and a small deck showed ``v = time - {start+cycle+30n}`` reading +250 ns at time 0 (start 30 ns, cycle 250 ns) where -310 ns was meant, while the same sum in a ``.param`` line was right.
+
+Cause: ngspice's substitution of a brace expression inside a B-source's expression, not traced further.
+
+Fix: the sum is a ``.param`` (update_origin), and the B-sources name parameters only.
+
+Neighbouring seeds of $dist_normal in Icarus
+--------------------------------------------
+
+Drawing each simulated column's offset from its own seed, seed k for column k, was checked in Icarus 13 before use. Over seeds 1 to 20,000 the first draw of ``$dist_normal(seed, 0, 1000000)`` had a mean of -0.56 and a variance of 0.62 in units of the sigma (a mean square of 0.94), and a correlation of 0.33 between neighbouring seeds.
+
+Cause: the generator's first step from a seed is close to that from the next seed.
+
+Fix: the testbench takes each column's seed from one ``$random`` stream (+column_seed). Over 20,000 columns seeded from the bench's stream (seed 7423) the draws had a mean of -0.009, a variance of 0.996 and a neighbour correlation of 0.003, and the model bench fails if the sigma of the columns' drawn offsets is more than 5 % from the measured one.
