@@ -405,13 +405,17 @@ proc model::levels {path} {
     return $levels
 }
 
-# transistor conversions: code and V(CL) - V(RL) in lsb at the last decision, one pair a conversion
+# transistor conversions: code and V(CL) - V(RL) in lsb at the last decision, one row a conversion,
+# with the evaluations that the latch left undecided
 proc model::column_run {name title include levels_path} {
     set folder [environment SIGNOFF_DIR]
     spice $name $title [list spice/stackcap_column.spice [logic_include $folder] $include]
     file rename -force [file join $folder column.txt] [file join $folder $name.txt]
     set wave [wave::read [file join $folder $name.txt]]
-    set threshold [expr {[environment SIGNOFF_VDD] / 2.0}]
+    column_rows $wave $levels_path [expr {[environment SIGNOFF_VDD] / 2.0}] $name
+}
+
+proc model::column_rows {wave levels_path threshold name} {
     set codes [code_error::conversions $wave $threshold]
     set conversions [margin::decisions $wave $threshold]
     set levels [levels $levels_path]
@@ -429,7 +433,16 @@ proc model::column_run {name title include levels_path} {
         }
         lappend rows [list $level $code [expr {[lindex $found end 2] / $lsb}]]
     }
-    return $rows
+    dict create rows $rows undecided [margin::undecided $wave $threshold]
+}
+
+# a run with an undecided evaluation holds codes that the latch never decided, so it is not compared
+proc model::agreement {model run name} {
+    set undecided [dict get $run undecided]
+    if {$undecided != 0} {
+        error "$name: $undecided comparator evaluations undecided, so the codes of this run are no decisions"
+    }
+    compare $model [dict get $run rows] $name
 }
 
 proc model::compare {model column name} {
@@ -528,34 +541,20 @@ proc model::main {arguments} {
                 set fast [run_model $compiled $params fast \
                     [list +vectors=[file join $cases model_500k vectors.txt] +speed=0]]
                 set slow [run_model $compiled $params slow \
-                    [list +vectors=[file join $cases conversion_50k vectors.txt] +speed=1]]
+                    [list +vectors=[file join $cases model_50k vectors.txt] +speed=1]]
                 set random [run_model $compiled $params random [list +random=10000 +vector_seed=7421 \
                     +vectors_per_column=$vectors_per_column +column_seed=7423]]
                 list $fast $slow $random
             }] fast slow random
             check_taken $params [lindex $fast 0]
-
-            set column_fast [timed column_500k {
-                column_run column_500k "model against transistors, 500 kS/s" bench/model_500k.inc \
-                    [file join $cases model_500k levels.txt]
-            }]
-            set column_slow [timed column_50k {
-                column_run column_50k "model against transistors, 50 kS/s" bench/model_50k.inc \
-                    [file join $cases conversion_50k levels.txt]
-            }]
-            set fast_difference [compare [lindex $fast 1] $column_fast 500k]
-            set slow_difference [compare [lindex $slow 1] $column_slow 50k]
-            puts "code_error_diff_lsb = [wave::plain [expr {max($fast_difference, $slow_difference)}]]"
-            puts "code_error_diff_500k_lsb = [wave::plain $fast_difference]"
-            puts "code_error_diff_50k_lsb = [wave::plain $slow_difference]"
-            puts "column_code_error_500k_lsb = [code_error $column_fast]"
-            puts "column_code_error_50k_lsb = [code_error $column_slow]"
             puts "model_code_error_lsb = [code_error [concat [lindex $fast 1] [lindex $slow 1]]]"
+
+            # dot-product snr, with the line's own beside it
             set scores [snr [lindex $random 1]]
             puts "snr_db = [wave::plain [dict get $scores snr_db]]"
+            puts "line_snr_db = [wave::plain [dict get $scores line_snr_db]]"
             puts "snr_lower_bound = [dict get $scores snr_lower_bound]"
             puts "wrong_codes = [dict get $scores wrong_codes]"
-            puts "line_snr_db = [wave::plain [dict get $scores line_snr_db]]"
             puts "random_code_error_lsb = [code_error [lindex $random 1]]"
 
             # the columns must have drawn the measured sigma, within 5 % for 10,000 of them
@@ -566,6 +565,28 @@ proc model::main {arguments} {
             }
             puts "columns = [expr {[llength [lindex $random 1]] / $vectors_per_column}]"
             puts "column_offset_sigma_mv = [wave::plain $drawn]"
+
+            set column_fast [timed column_500k {
+                column_run column_500k "model against transistors, 500 kS/s" bench/model_500k.inc \
+                    [file join $cases model_500k levels.txt]
+            }]
+            set column_slow [timed column_50k {
+                column_run column_50k "model against transistors, 50 kS/s" bench/model_50k.inc \
+                    [file join $cases model_50k levels.txt]
+            }]
+            set undecided_fast [dict get $column_fast undecided]
+            set undecided_slow [dict get $column_slow undecided]
+            puts "undecided = [expr {$undecided_fast + $undecided_slow}]"
+            puts "undecided_500k = $undecided_fast"
+            puts "undecided_50k = $undecided_slow"
+
+            set fast_difference [agreement [lindex $fast 1] $column_fast 500k]
+            set slow_difference [agreement [lindex $slow 1] $column_slow 50k]
+            puts "code_error_diff_lsb = [wave::plain [expr {max($fast_difference, $slow_difference)}]]"
+            puts "code_error_diff_500k_lsb = [wave::plain $fast_difference]"
+            puts "code_error_diff_50k_lsb = [wave::plain $slow_difference]"
+            puts "column_code_error_500k_lsb = [code_error [dict get $column_fast rows]]"
+            puts "column_code_error_50k_lsb = [code_error [dict get $column_slow rows]]"
         }
         budget {
             set params [parameters]

@@ -39,7 +39,7 @@ rplate plate_source plate 1k
 
 * level store: in a window after each plate returns, DEC high adds the step and DEC low takes it away;
 * the first step undoes the preset, then each step is half the one before
-* the b-sources name parameters only: a brace expression there, {start+cycle+30n}, came out as -250 ns
+* the b-sources name parameters only: time - {start+cycle+30n} read +250 ns at time 0, not -310 ns
 .param update_origin={start+cycle+30n}
 .param update_current={store_cap/update_width}
 vupdate update 0 pulse(0 1 {start+cycle+39.5n} 1n 1n {update_width-1n} {cycle})

@@ -1,4 +1,4 @@
-# bench/model.tcl's scores, offset statistics, mismatch header and result parsing, on inline data
+# bench/model.tcl's scores, offset statistics, agreement, mismatch header and result parsing
 package require tcltest
 namespace import ::tcltest::*
 configure {*}$argv
@@ -90,6 +90,80 @@ test column-offsets-1 {one offset a column, every second row with two vectors a 
     lassign [model::column_offsets $rows 2] mean sigma
     list [near $mean 2.0] [near $sigma [expr {sqrt(2.0)}]]
 } -result {1 1}
+
+# whole-column runs against the model, on the measurement cases
+
+proc meas_case {name} {
+    file join $::root tests cases meas $name
+}
+
+proc ramp_rows {name levels} {
+    model::column_rows [wave::read [meas_case $name]] [meas_case $levels] 0.6 $name
+}
+
+# model rows are {n code last_trial line_lsb estimate offset_mv}
+proc model_rows {column {shift {}}} {
+    set rows {}
+    foreach simulated $column {
+        lassign $simulated level code residue
+        lappend rows [list $level $code 0 $residue $level 0.0]
+    }
+    foreach {index line} $shift {
+        lset rows $index 3 [expr {[lindex $rows $index 3] + $line}]
+    }
+    return $rows
+}
+
+test column-rows-1 {ramp: one row a level, the residue at the last decision in lsb, all decided} -body {
+    set run [ramp_rows mg_ramp.wave ce_ramp.levels]
+    set rows [dict get $run rows]
+    list [llength $rows] [dict get $run undecided] [lindex $rows 0 0] [lindex $rows 0 1] \
+        [near [lindex $rows 0 2] 0.5] [near [lindex $rows 1 2] -0.5] [lindex $rows end 0]
+} -result {17 0 0 0 1 1 16}
+
+test column-rows-2 {reversed ramp keeps the order of the levels} -body {
+    set rows [dict get [ramp_rows mg_ramp_reversed.wave ce_ramp_reversed.levels] rows]
+    list [lindex $rows 0 0] [lindex $rows 0 1] [lindex $rows end 0]
+} -result {16 16 0}
+
+test column-rows-3 {a stalled latch and an output that stops under VDD/2 are counted} -body {
+    dict get [ramp_rows mg_undecided.wave ce_ramp.levels] undecided
+} -result 2
+
+test column-rows-fail-1 {a wave without out_n cannot be counted} -body {
+    ramp_rows mg_no_out_n.wave ce_ramp.levels
+} -returnCodes error -match glob -result {*out_n*}
+
+test agreement-1 {the worst difference, in both orders of two unequal ones} -body {
+    set run [ramp_rows mg_ramp.wave ce_ramp.levels]
+    set column [dict get $run rows]
+    list [near [model::agreement [model_rows $column {2 0.1 9 -0.3}] $run test] 0.3] \
+        [near [model::agreement [model_rows $column {2 -0.3 9 0.1}] $run test] 0.3]
+} -result {1 1}
+
+test agreement-2 {a code one count off counts one lsb} -body {
+    set run [ramp_rows mg_ramp.wave ce_ramp.levels]
+    set rows [model_rows [dict get $run rows]]
+    lset rows 4 1 [expr {[lindex $rows 4 1] + 1}]
+    near [model::agreement $rows $run test] 1.0
+} -result 1
+
+test agreement-fail-1 {a run with an undecided evaluation is not compared} -body {
+    set run [ramp_rows mg_undecided.wave ce_ramp.levels]
+    model::agreement [model_rows [dict get $run rows]] $run test
+} -returnCodes error -match glob -result {test: 2 comparator evaluations undecided*}
+
+test agreement-fail-2 {a model that converted another level fails} -body {
+    set run [ramp_rows mg_ramp.wave ce_ramp.levels]
+    set rows [model_rows [dict get $run rows]]
+    lset rows 3 0 7
+    model::agreement $rows $run test
+} -returnCodes error -match glob -result {*converted n = 7 where the column converted n = 3}
+
+test agreement-fail-3 {a model run of another length fails} -body {
+    set run [ramp_rows mg_ramp.wave ce_ramp.levels]
+    model::agreement [lrange [model_rows [dict get $run rows]] 1 end] $run test
+} -returnCodes error -match glob -result {*16 model conversions against 17*}
 
 # mismatch header, on the kit's own model libraries
 
