@@ -359,3 +359,30 @@ Drawing each simulated column's offset from its own seed, seed k for column k, w
 Cause: the generator's first step from a seed is close to that from the next seed.
 
 Fix: the testbench takes each column's seed from one ``$random`` stream (+column_seed). Over 20,000 columns seeded from the bench's stream (seed 7423) the draws had a mean of -0.009, a variance of 0.996 and a neighbour correlation of 0.003, and the model bench fails if the sigma of the columns' drawn offsets is more than 5 % from the measured one.
+
+The reference's ring doubled the whole-column runs
+--------------------------------------------------
+
+The model bench took 27.3 CPU-minutes at tt (``signoff sim signoff/column.toml model --corner tt``, run of 2026-12-26 at commit 1ee7344), against 14 in its budget: 3.2 for the block runs and the model, 8.9 for the whole column at 500 kS/s (36,655 time points) and 15.3 at 50 kS/s (76,411). Through every cycle of the 500 kS/s run the step stayed near 1 ns, with V(VREF) ringing about every 25 ns. The first 9 us of that deck were run again with the reference changed, the rest as in the bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - Time points
+     - CPU-seconds
+   * - bench/reference.inc (10 ohm, 160 nH, 100 pF, 5 ohm)
+     - 8,190
+     - 113
+   * - 10 ohm, 100 pF and 5 ohm, no inductor
+     - 3,871
+     - 59
+   * - 10 ohm alone, as before the reference model
+     - 3,859
+     - 67
+
+The first row's time points are from the bench's own run, and its CPU time from the same deck with ``abstol=1e-9``, which took 8,172 points.
+
+Cause: the integrator follows the ring of the 160 nH with the 100 pF near 40 MHz, which each trial and clock edge starts again, whatever its amplitude (a few microvolts late in a cycle). Why the step does not grow as the ring decays was not traced further, and a larger abstol did not change it.
+
+Fix: none yet. Every whole-column bench includes the same reference, and their times with it were not measured here.
