@@ -383,6 +383,6 @@ The model bench took 27.3 CPU-minutes at tt (``signoff sim signoff/column.toml m
 
 The first row's time points are from the bench's own run, and its CPU time from the same deck with ``abstol=1e-9``, which took 8,172 points.
 
-Cause: the integrator follows the ring of the 160 nH with the 100 pF near 40 MHz, which each trial and clock edge starts again, whatever its amplitude (a few microvolts late in a cycle). Why the step does not grow as the ring decays was not traced further, and a larger abstol did not change it.
+Cause: the integrator follows the ring of the 160 nH with the 100 pF near 40 MHz, which each trial and clock edge starts again, whatever its amplitude (a few microvolts late in a cycle). A larger abstol did not change it. ngspice bounds an inductor's truncation error by reltol times the larger of its flux and ``chgtol`` (1e-14), and at 160 nH a flux of 1e-14 Wb is a current of 62 nA, so the step stays short until the ring's current has fallen below that, long after its voltage stops mattering. A deck of the reference alone (10 ohm, 160 nH, 100 pF, 5 ohm, the column's 1.2 pF and 87 fC drawn at each cycle's start, 5 us at 8 MHz, gear at ``reltol=1e-3`` and ``trtol=1``, run of 2026-12-26) took 5807 time points, against 1495 without the inductor, 3776 with 33 ohm in series with the 100 pF, 3692 with 300 pF and 2373 with 1 nF; the mean of V(VREF) - VREF over the second half of a cycle was 0.007 mV with the 100 pF.
 
-Fix: none yet. Every whole-column bench includes the same reference, and their times with it were not measured here.
+Fix: none. The reference stays as the datasheet states it in every bench, and the time it costs stands in ci_time in signoff/pending.
