@@ -357,9 +357,9 @@ model/column_model.sv is a real-number model of the column with the pins of stac
 
     input = residue + offset / LSB + noise
 
-and DEC goes high when the input is below zero. RESET clears DEC. The parameters are read at run time from a file (+model_params), and without it every term is zero. The bench model_budget simulates the blocks at its corner (the lines with the DAC stepping, a bisection of 12 decisions for the offset, a .noise run for the noise) and runs the model under sar_control over the 17 levels; the bench model does the same, then simulates the whole column at 500 kS/s and 50 kS/s over the 17 levels and compares the residue at the last decision of each level. kT/C, the decision delay, mismatch and the DAC's nonlinearity are not in the model yet.
+and DEC goes high when the input is below zero. RESET clears DEC. The parameters are read at run time from a file (+model_params), and without it every term is zero. The bench model_budget simulates the blocks at its corner (the lines with the DAC stepping, a bisection of 12 decisions for the offset, a .noise run for the noise) and runs the model under sar_control over the 17 levels; the bench model does the same, then simulates the whole column at 500 kS/s and 50 kS/s over the 17 levels and compares the residue at the last decision of each level. kT/C, the decision delay and the DAC's nonlinearity are not in the model. Mismatch enters only through the comparator's offset, drawn for the SNR as below.
 
-.. list-table:: Model parameters at tt (bench model in the CI run of 2026-12-26 at commit 6766589, schematic blocks on the extracted array)
+.. list-table:: Model parameters at tt (bench model, @@CI_RUN@@, schematic blocks on the extracted array; @@MODEL_PARAMS@@)
    :header-rows: 1
 
    * - Parameter
@@ -381,73 +381,33 @@ and DEC goes high when the input is below zero. RESET clears DEC. The parameters
    * - noise_uv (estimate from .noise)
      - 277
 
-In that run the model and the transistors agreed within 0.018 LSB at 500 kS/s and 0.023 LSB at 50 kS/s (model_agreement, limit 0.5 LSB), and the transistor column converted all 17 levels exactly at both speeds. The dot product's SNR over 10,000 fixed-seed random vectors on the model is 35.8 dB, the variance of n over the mean square of the residue's estimate of n less n. With one comparator input device at half width (the planted fault) the offset is 18.8 mV and every code of the model comes out one count low.
+In that run the model and the transistors agreed within @@AGREE_500K@@ LSB at 500 kS/s and @@AGREE_50K@@ LSB at 50 kS/s (model_agreement, limit 0.5 LSB), and the transistor column converted all 17 levels exactly at both speeds. Both whole-column runs count the evaluations in which neither latch output crossed VDD/2 before CMPCLK fell (row model_undecided, at most 0), and a run with one is not compared. With one comparator input device at half width (the planted fault) the offset is @@FAULT_OFFSET@@ mV and every code of the model comes out one count low.
 
-``make model-records`` runs the model over 100,000 fixed-seed random vectors, with popcounts drawn evenly over 0 to 16 and parameters from its own block runs at tt, and writes the transfer curve and the code histogram to build/model_records (about 2 minutes). In its run of 2026-12-25 every one of the 100,000 codes equalled its popcount, so the mean code at each n is n with no spread, and the histogram holds 5,812 to 6,123 conversions at each code from 0 to 16. At tt the model's terms leave at least 0.46 LSB of margin, so only a larger offset (mismatch, which the model does not draw yet) could move a code.
+The dot product's SNR is scored on the codes. The bench measures the comparator's offset at its corner over 30 fixed-seed mismatch samples of a deck of its own (the comparator and both reset switches between two line capacitors, a first decision of known sign, then a bisection of 8 decisions), and converts each of 10,000 fixed-seed random vectors on a column of its own, whose offset is drawn from the measured mean and sigma, with the noise estimate. The bench fails if the sigma of the drawn offsets is more than 5 % from the measured one. snr_db is the variance of n over the mean square of the code less n; line_snr_db is the same ratio for the line's estimate of n at the last decision, before quantization.
+
+.. list-table:: Dot product over 10,000 fixed-seed random vectors (bench model, @@CI_RUN@@, model with parameters from schematic blocks on the extracted array)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - snr_db, on the codes
+     - @@SNR@@
+   * - line_snr_db, before quantization
+     - @@LINE_SNR@@
+   * - comparator offset drawn from
+     - mean @@OFF_MEAN@@ mV, sigma @@OFF_SIGMA@@ mV (30 samples)
+
+``make model-records`` runs the model over 100,000 fixed-seed random vectors, with popcounts drawn evenly over 0 to 16 and parameters from its own block runs at tt, and writes the transfer curve and the code histogram to build/model_records (about 2 minutes). In its run of 2026-12-25 every one of the 100,000 codes equalled its popcount, so the mean code at each n is n with no spread, and the histogram holds 5,812 to 6,123 conversions at each code from 0 to 16. At tt the model's terms leave at least 0.46 LSB of margin, and that run drew no offset, so only the offset drawn for the SNR above moves a code.
 
 Error budget
 ~~~~~~~~~~~~
 
-Each term is referred to the lines in LSB at tt (LSB = 12.96 mV, measured by conversion_500k from the step of the lines). A decision goes wrong when the terms together exceed half an LSB; the smallest margin already holds the line's terms, so the comparator's terms are set against it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Term
-     - Value
-     - LSB
-     - Source and run
-   * - Comparator offset, sigma of 30 fixed-seed samples
-     - 2.12 mV
-     - 0.164
-     - comparator_offset at tt, schematic, CI
-   * - Comparator offset, three sigma
-     - 6.37 mV
-     - 0.491
-     - from the line above
-   * - Comparator input-referred noise, rms (estimate)
-     - 277 uV
-     - 0.021
-     - the .noise run of the bench model at tt, schematic, CI (doc/comparator.rst)
-   * - kT/C of the two lines, rms (estimate)
-     - 170 uV
-     - 0.013
-     - sqrt(2kT/C) with the extracted 286 fF of CL at 27 C, computed
-   * - Line errors at the closest decision (RRST and switch residue, offset unit placement), 0.5 LSB less the smallest margin
-     - 0.55 mV
-     - 0.043
-     - conversion_500k at tt, extracted, CI
-   * - Droop of CL alone, share to the last decision, ff_hot
-     - 0.92 mV
-     - 0.072
-     - droop, extracted, CI (limit 0.5 LSB)
-   * - Droop of CL against RL, ff_hot
-     - 0.055 mV
-     - 0.0043
-     - droop, extracted, CI (project row, 0.03 LSB)
-   * - VREF not recovered at a CMPCLK rise, worst of every conversion bench and corner
-     - 0.13 uV
-     - 9.9e-06
-     - conversion benches through 10 ohm, extracted, CI (project rows, 0.03 LSB)
-   * - Kickback: spread of the trip point over D = 0, 16 and 31
-     - 
-     - 0.0043
-     - comparator_line at ss_cold and fs_hot, extracted, CI (project row, 0.05 LSB)
-   * - Switching nets coupled to CL less RL, worst sum times swing, ff_hot
-     - 
-     - 0.0162
-     - array_caps, extracted, CI (project row, 0.07 LSB)
-   * - A bitcell plate's coupling to the other plates
-     - 
-     - 0.0034
-     - array_caps at tt, extracted, CI (project row, 0.03 LSB)
-
-With the comparator's offset at three sigma (6.4 mV, 0.49 LSB) the smallest margin at tt (0.457 LSB) is used up, so a column whose offset is beyond about 2.8 sigma may miss a decision near its threshold by one count, which the code-error limit of 1 LSB allows; the row code_exact_500k holds the codes exact without mismatch. The mismatch runs below show this.
+@@ERROR_BUDGET@@
 
 Corners where the ranges cross
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` runs each block's shortest bench once, outside CI, at three corners where the specification's ranges cross (tools/crossing_corners.toml): ff_hot_low (fast, 70 C, 1.08 V, where the reset switch's PMOS is off by only 0.11 V), ff_hot_wcs (fast transistors at 1.32 V and 70 C with the passives at their wcs corner) and ss_cold_bcs (slow transistors at 1.08 V and 0 C with the passives at bcs). The figures come from the run of 2026-12-25 (``signoff sim build/crossings/column.toml comparator_timing droop memory conversion_500k --corner ff_hot_low,ff_hot_wcs,ss_cold_bcs``, 58 CPU-minutes), on the extracted array. No case stopped working or missed a row's limit, so none is kept as a row or listed.
+``make crossings`` runs each block's shortest bench once, outside CI, at three corners where the specification's ranges cross (tools/crossing_corners.toml): ff_hot_low (fast, 70 C, 1.08 V, where the reset switch's PMOS is off by only 0.11 V), ff_hot_wcs (fast transistors at 1.32 V and 70 C with the passives at their wcs corner) and ss_cold_bcs (slow transistors at 1.08 V and 0 C with the passives at bcs). The figures come from the run of 2026-12-25 (``signoff sim build/crossings/column.toml comparator_timing droop memory conversion_500k --corner ff_hot_low,ff_hot_wcs,ss_cold_bcs``, 58 CPU-minutes), on the extracted array, with the comparator's first sizes (input pair 4/1.5 um) and VREF through a flat 10 ohm; it has not been run with the present comparator and reference. No case stopped working or missed a row's limit, so none is kept as a row or listed.
 
 .. list-table:: Crossings of the ranges, extracted array
    :header-rows: 1
@@ -500,37 +460,7 @@ Corners where the ranges cross
 Mismatch
 ~~~~~~~~
 
-``make mismatch`` runs, outside CI, the 500 kS/s bench with 10 fixed-seed mismatch samples at tt and at ss_cold, and the memory bench with 30 samples at tt, all on the extracted array. The smallest decision margin is read on the lines, so it holds the line's own errors (the mismatch of the units, the reset switches and the row drivers) but not the comparator's offset, which comparator_offset measures apart.
-
-The 500 kS/s samples come from the run of 2026-12-26 with the present benches, VDD straight from its source (``signoff sim signoff/column.toml conversion_500k --corner tt,ss_cold --samples 10 -j 6``, 42 minutes, 230 CPU-minutes). The memory samples come from the run of 2026-12-26 with the same benches (``signoff sim signoff/column.toml memory --corner tt --samples 30 -j 7``, 52 minutes, beside a CI run).
-
-.. list-table:: Mismatch samples, extracted array, present benches
-   :header-rows: 1
-
-   * - Bench and corner
-     - Samples run through
-     - Code error or rows read wrong
-     - Smallest margin on the lines
-     - Stopped
-   * - conversion_500k, tt
-     - 10 of 10
-     - 0 LSB in each
-     - 0.425 to 0.459 LSB (nominal 0.457)
-     - none
-   * - conversion_500k, ss_cold
-     - 10 of 10
-     - 0 LSB in each
-     - 0.422 to 0.463 LSB (nominal 0.465)
-     - none
-   * - memory, tt
-     - 30 of 30
-     - 0 rows in 29 samples; 12 rows in sample 29
-     - 0.441 to 0.472 LSB (nominal 0.464)
-     - none
-
-Before VDD was fed straight from its source, 2 of the 20 runs of the same sweep had stopped with "Timestep too small" (tt sample 5 at 29.5 us and ss_cold sample 9 at 63.3 us; run of 2026-12-25, gear with KLU, VDD behind 1 ohm and 100 pF); in this run those two samples converted every level exactly, with smallest margins of 0.428 and 0.442 LSB. An earlier run of 2026-12-25, with the benches of that time (the write pins driven by ideal sources through 1 kOhm, every supply raised from zero in 10 ns, no decoupling on VDD, the comparator's SR latch without its clear, Sparse 1.3), had stopped 5 of 53 runs, and in it memory samples 25, 29 and 30 read 8, 12 and 1 rows wrong (doc/failures.rst).
-
-Read-back holds while the comparator's offset stays within the residue that a one-hot read leaves it, the smallest margin on the lines: 0.44 to 0.47 LSB over the samples, 5.7 to 6.1 mV at tt. Sample 29 read each of its twelve stored ones as 0 and its four zeros right, while the lines' smallest margin against the expected codes was 0.458 LSB, so its comparator decided the trial D = 1 high against a residue of about -5.9 mV: an offset beyond that, of the sign that favours a high decision. comparator_offset's own sample 29 draws the largest offset of its 30 samples, +4.63 mV (3.90 mV of it the input pair's threshold shift), on estimated line loads. The same sample read the same twelve rows wrong in the run of 2026-12-25, under the benches of that time, while samples 25 and 30, which read 8 and 1 rows wrong then, read every row right now. Sample 29 also drew 0.829 uW against 0.497 to 0.509 uW for the other samples, all of it from VDD (0.678 uW for the column against about 0.35 uW); where that current flows was not traced. A one-hot read that misses by one count stays within the code-error limit of 1 LSB, and memory_readback is judged without mismatch. The finding stands in doc/failures.rst and signoff/pending.
+@@MISMATCH@@
 
 CI time
 ~~~~~~~

@@ -515,5 +515,7 @@ memory_bench memory 250e-9
 droop_bench droop 250e-9
 model_fast_bench model_500k 250e-9
 model_lines_bench model_lines 250e-9
-steps_include regeneration_steps every_period.inc 8e-9 50e-12
-steps_include regeneration_steps conversions.inc 8e-9 50e-12 {3 4 5 6 7}
+# the memory read's one-hot conversions can come within millivolts of a trip point only at the
+# trials D = 2 and D = 1, in cycles 6 and 7
+steps_include regeneration_steps every_period.inc 20e-9 50e-12
+steps_include regeneration_steps last_trials.inc 20e-9 50e-12 {6 7}
