@@ -77,7 +77,7 @@ The SAR logic, sar_control, is a separate digital block with these pins:
      - out
      - high for one cycle when a new code appears
 
-Every block that takes a logic signal has its own input stage, so no bridge or source drives a switch gate directly. In every bench a kit standard cell (sg13g2_buf_2 on COMPUTE, which carries seventeen row drivers, sg13g2_buf_1 on the other logic pins, the write pins WWL0 to WWL15 and WDATA, and the X inputs) drives each of those pins from its own supply source, and that charge is counted in the power.
+Every block that takes a logic signal has its own input stage, so no bridge or source drives a switch gate directly. In every whole-column bench a kit standard cell drives each logic pin from its own supply source (sg13g2_buf_2 on COMPUTE, which carries seventeen row drivers, sg13g2_buf_1 on RESET, SEL4 to SEL0 and CMPCLK). The benches with a power row (conversion_500k, conversion_50k) also drive the write pins WWL0 to WWL15 and WDATA and the X inputs through sg13g2_buf_1, and that charge is counted in the power; the other benches drive those pins from a source through 1 kOhm with 1 ns edges.
 
 Conversion
 ----------
@@ -308,7 +308,7 @@ The smallest margin is the residue on the lines, V(RL) - V(CL) just before the c
      - 1.194 uW (0.827, 0.366)
      - not run
 
-Power is VDD times the mean current from VDD and from the supplies of the kit buffers that drive the logic pins, the write pins and the X inputs, plus VREF times the mean current that VREF sources, over whole conversions. The column's share is VDD and VREF; the pins' share is the buffers. At 500 kS/s and 1 MS/s it is taken over the 16 conversions of the fifteen-weights group, and at 50 kS/s over all 17 conversions with their idle cycles, which include one row write each. The limits are 1.5 uW at 500 kS/s and 0.2 uW at 50 kS/s, at tt. At ff_hot the 41 buffers, mostly by their leakage, give 0.338 of the 0.577 uW at 50 kS/s.
+Power is VDD times the sum of the mean currents from VDD, from VREF and from the supplies of the kit buffers that drive the logic pins, the write pins and the X inputs, over whole conversions. VREF's charge is valued at VDD, because a reference buffer draws it from the supply. The column's share is VDD and VREF; the pins' share is the buffers. At 500 kS/s it is taken over the 16 conversions of the fifteen-weights group, and at 50 kS/s over all 17 conversions with their idle cycles, which include one row write each. conversion_1m has no power row and no buffers on its X and write pins. The limits are 1.5 uW at 500 kS/s and 0.2 uW at 50 kS/s, at tt. @@POWER_NOTE@@
 
 .. figure:: plots/code_against_popcount.png
 
