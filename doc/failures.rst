@@ -386,3 +386,12 @@ The first row's time points are from the bench's own run, and its CPU time from 
 Cause: the integrator follows the ring of the 160 nH with the 100 pF near 40 MHz, which each trial and clock edge starts again, whatever its amplitude (a few microvolts late in a cycle). A larger abstol did not change it. ngspice bounds an inductor's truncation error by reltol times the larger of its flux and ``chgtol`` (1e-14), and at 160 nH a flux of 1e-14 Wb is a current of 62 nA, so the step stays short until the ring's current has fallen below that, long after its voltage stops mattering. A deck of the reference alone (10 ohm, 160 nH, 100 pF, 5 ohm, the column's 1.2 pF and 87 fC drawn at each cycle's start, 5 us at 8 MHz, gear at ``reltol=1e-3`` and ``trtol=1``, run of 2026-12-26) took 5807 time points, against 1495 without the inductor, 3776 with 33 ohm in series with the 100 pF, 3692 with 300 pF and 2373 with 1 nF; the mean of V(VREF) - VREF over the second half of a cycle was 0.007 mV with the 100 pF.
 
 Fix: none. The reference stays as the datasheet states it in every bench, and the time it costs stands in ci_time in signoff/pending.
+
+Regeneration windows placed from the comparator's own bench
+-----------------------------------------------------------
+
+The first short-step windows of the mismatch decks were placed from comparator_timing, whose decision of a 1.2 mV input comes 15.5 ns after CMPCLK at ff_hot, 24.8 ns at tt and 38.4 ns at ss_cold with the resized comparator. In the column (memory at ff_hot, mismatch sample 1, 2026-12-26) the latch outputs crossed VDD/2 from 11.3 ns after CMPCLK for residues of 170 mV to 21.0 ns for residues of 5.4 to 5.6 mV, so an 8 ns window from 10.4 ns held none of the decisions that can fall near a trip point, while the steps at those crossings were up to 1.0 ns.
+
+Cause: the comparator parts more slowly on the column's lines than on the bench's, and the closer its input to the trip point the later it parts: about 2.6 ns later for each factor e of smaller input at ff_hot, 4.4 ns at tt and 5.9 ns at ss_cold (nominal memory runs of the same day), which puts an input of 1 mV at 25, 38 and 53 ns and one of 20 uV at 36, 55 and 76 ns.
+
+Fix: the windows are 20 ns long from 16, 36 and 52 ns after CMPCLK at ff_hot, tt and ss_cold (bench/regeneration_window.inc), in the memory read only at the trials D = 2 and D = 1, the only ones of a one-hot read whose residue is half an LSB (a first run placed them one period late, on the D = 1 trial and the next reset, which the largest step of 2.2 ns inside the intended window of the D = 2 trial showed). With the resized comparator's regeneration time constant of 2.6 to 5.9 ns the steps of 1.1 to 1.8 ns that the bench takes before the window part a latch as the nominal runs show; a latch still balanced at a window's end is counted as undecided.

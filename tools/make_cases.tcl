@@ -475,7 +475,8 @@ proc model_lines_bench {name period} {
 # a latch within a millivolt of its trip point stays balanced under steps of nanoseconds
 # (doc/failures.rst). The deck sets window_from, the window's start after the falling clock edge
 # that raises cmpclk. With cycles empty the window repeats every period; otherwise it falls in the
-# second half of those cycles of a conversion, whose eight cycles repeat from window_origin.
+# second half of those periods after window_origin, the first rising clock edge of a conversion,
+# every eight periods.
 proc steps_include {name file length spacing {cycles {}}} {
     global cases
     file mkdir [file join $cases $name]
@@ -516,6 +517,7 @@ droop_bench droop 250e-9
 model_fast_bench model_500k 250e-9
 model_lines_bench model_lines 250e-9
 # the memory read's one-hot conversions can come within millivolts of a trip point only at the
-# trials D = 2 and D = 1, in cycles 6 and 7
+# trials D = 2 and D = 1, whose cmpclk rises 5.5 and 6.5 periods after the conversion's first
+# rising clock edge
 steps_include regeneration_steps every_period.inc 20e-9 50e-12
-steps_include regeneration_steps last_trials.inc 20e-9 50e-12 {6 7}
+steps_include regeneration_steps last_trials.inc 20e-9 50e-12 {5 6}
