@@ -9,10 +9,9 @@ xm_clk_in_n clk_b CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p p
 xm_clk_buf_p clk_buf clk_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_clk_buf_n clk_buf clk_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* input pair, 6 um2 each for about 2.3 mV of pair offset at 3.9 mV um per device
-* 1.5 um length lowers the threshold so the pair still conducts at ss_cold
-xm_in_p first_p INP common VSS sg13_lv_nmos w=4u l=1.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_in_n first_n INN common VSS sg13_lv_nmos w=4u l=1.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* input pair, 24 um2 each for about 1.1 mV of pair offset; long channel so it conducts at ss_cold
+xm_in_p first_p INP common VSS sg13_lv_nmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm_in_n first_n INN common VSS sg13_lv_nmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * first stage precharge, minimum size: a few femtofarads to recharge in half a cycle
 xm_pre_p first_p clk_buf VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -33,16 +32,19 @@ xm_tail_clear tail_store clk_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad
 * second tail, small: the latch only charges its own outputs
 xm_latch_tail latch_top clk_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* regenerative pair, 0.25 um2 each so their mismatch over the first-stage gain stays well under 1 mV
+* regenerative pair
 * the pmos sit next to the shared latch_top, so no internal node of the latch is left floating with a state-dependent charge
+* pmos at 0.25 um2: no share of the offset of their own, and at 1 um2 they raised the nmos share fivefold
 xm_cross_pp feed_p out_n latch_top VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_cross_pn feed_n out_p latch_top VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm_cross_np out_p out_n VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm_cross_nn out_n out_p VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* nmos at 1 um2, the largest latch term at ff_hot
+xm_cross_np out_p out_n VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_cross_nn out_n out_p VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* latch inputs, 0.25 um2 each for the same reason; pmos because the first-stage outputs fall
-xm_gate_p out_p first_p feed_p VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm_gate_n out_n first_n feed_n VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* latch inputs, pmos because the first-stage outputs fall; 1 um2 for the offset
+* short channel: its higher threshold engages the latch later, after more first-stage gain
+xm_gate_p out_p first_p feed_p VDD sg13_lv_pmos w=4u l=0.25u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_gate_n out_n first_n feed_n VDD sg13_lv_pmos w=4u l=0.25u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * output reset, minimum size: it only empties the latch outputs while CLK is low
 xm_clear_p out_p clk_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -68,15 +70,9 @@ xm_qb_p2 q_b q VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 xm_qb_n1 q_b clear_b qb_mid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_qb_n2 qb_mid q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* clear on RST (the column's RESET), so DEC is low from power-up and in every reset cycle, before the
-* first evaluation sets it; at full supply the latch alone has a metastable dc solution, and the
-* whole column's operating point landed there at ss_cold (1 ua more from vdd) and, in the droop
-* bench, at ff_hot (41 ua more)
-* RST's own input inverter, minimum size: the pin drives one small gate
+* clear on RST (doc/comparator.rst): minimum input inverter, 1 um pmos to outdrive the nand's series nmos
 xm_rst_p rst_b RST VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_rst_n rst_b RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* pulls q_b high against the nand's two series 0.3 um nmos when the latch held DEC high: 1 um of pmos,
-* sized to outdrive them (not checked at each corner by a bench of its own); off whenever RST is low
 xm_hold_clear q_b rst_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output driver, minimum size for the logic's input
