@@ -4,5 +4,6 @@ comparator offset on the replica and compute lines, bisection from both sides an
 .param plate_range=0.171
 .param polarity_step=0.314
 .param bisection_steps=11
+.param short_steps=1
 .include bench/comparator_offset.inc
 .end

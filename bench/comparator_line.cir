@@ -11,11 +11,21 @@ comparator on the real lines, trip point against the dac code
 .csparam start={start}
 .csparam vref={vref}
 
+* short steps around the regeneration of each evaluation: breakpoints every 50 ps, after each of
+* which ngspice restarts at a tenth of the gap, so no step in the window exceeds about 25 ps.
+* the window holds the regeneration at every corner (comparator_timing) with margin
+.param short_steps=1
+.param window_from=15n
+.param window_to=65n
+.param window_at={start+3*cycle/2+window_from+(1-short_steps)*1}
+vshort_steps short_steps 0 pulse(0 1m {window_at} 50p 50p 50p 200p {(window_to-window_from)/200p})
+rshort_steps short_steps 0 1meg
+
 * supplies rise from zero, so the operating point is unique and the sr latch powers up on its own
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vbuffers buffers 0 pwl(0 0 {ramp} {vdd})
 vref_source vref_source 0 pwl(0 0 {ramp} {vref})
-rvref vref_source vref 10
+.include bench/reference.inc
 
 * column decoupling, 1.2 pF
 xdecap0 vref 0 cap_cmim w=20u l=20u
@@ -81,7 +91,7 @@ xbench_cl cl bench_plate cap_cmim w=1.8u l=1.8u
 xbench_rl rl 0 cap_cmim w=1.8u l=1.8u
 
 .control
-save v(dec) v(cl) v(rl) v(vdd)
+save v(dec) v(cl) v(rl) v(vdd) v(xcmp.out_p) v(xcmp.out_n)
 * state that outlives one analysis is kept in variables, because each run opens a new plot
 let sample_at = start + 3*cycle/2 - 2n
 let decide_at = start + 2*cycle - 1n
@@ -90,6 +100,12 @@ set sample_at = $&sample_at
 set decide_at = $&decide_at
 set stop = $&stop
 set vref = $&vref
+let clock_rise = start + 3*cycle/2
+let clock_fall = start + 2*cycle
+set clock_rise = $&clock_rise
+set clock_fall = $&clock_fall
+set undecided = 0
+set lost = 0
 
 * one lsb of input, from the line's step for one unit of nudge at code 0
 alterparam code=0
@@ -100,6 +116,11 @@ foreach side 0 1
   tran 1n $stop 0 5n
   meas tran rl_side find v(rl) at=$sample_at
   meas tran cl_side find v(cl) at=$sample_at
+  meas tran supply find v(vdd) at=$decide_at
+  let upper = v(xcmp.out_p)*(v(xcmp.out_p) ge v(xcmp.out_n)) + v(xcmp.out_n)*(v(xcmp.out_p) lt v(xcmp.out_n))
+  meas tran peak max upper from=$clock_rise to=$clock_fall
+  let count = $undecided + (peak lt supply/2)
+  set undecided = $&count
   let input = rl_side - cl_side
   set input_$side = $&input
 end
@@ -127,6 +148,18 @@ foreach code 0 16 31
     meas tran rl_test find v(rl) at=$sample_at
     meas tran cl_test find v(cl) at=$sample_at
     let input = rl_test - cl_test
+
+    * an undecided evaluation ends the search: dec still holds the previous decision
+    let upper = v(xcmp.out_p)*(v(xcmp.out_p) ge v(xcmp.out_n)) + v(xcmp.out_n)*(v(xcmp.out_p) lt v(xcmp.out_n))
+    meas tran peak max upper from=$clock_rise to=$clock_fall
+    if peak lt supply/2
+      let count = $undecided + 1
+      set undecided = $&count
+      set lost = 1
+      echo "Error: undecided evaluation at code $code, nudge $middle lsb"
+      break
+    end
+
     * dec high: cl is still below rl, so the nudge goes up
     if dec_test gt supply/2
       set low = $middle
@@ -155,6 +188,11 @@ let trip_d31_lsb = $trip_31
 let highest = max(max(trip_d0_lsb, trip_d16_lsb), trip_d31_lsb)
 let lowest = min(min(trip_d0_lsb, trip_d16_lsb), trip_d31_lsb)
 let trip_spread_lsb = highest - lowest
-print lsb_mv trip_d0_lsb trip_d16_lsb trip_d31_lsb trip_spread_lsb
+let trip_mean_lsb = (trip_d0_lsb + trip_d16_lsb + trip_d31_lsb)/3
+let undecided = $undecided
+print undecided
+if $lost eq 0
+  print lsb_mv trip_d0_lsb trip_d16_lsb trip_d31_lsb trip_spread_lsb trip_mean_lsb
+end
 .endc
 .end

@@ -13,10 +13,20 @@
 .csparam bisection_steps={bisection_steps}
 .csparam directions={directions}
 
+* short steps around the regeneration of the decision under test: breakpoints every 50 ps, after
+* each of which ngspice restarts at a tenth of the gap, so no step in the window exceeds about 25 ps.
+* the window holds the regeneration at every corner (comparator_timing) with margin;
+* short_steps=0 in the deck moves it past the end of the run
+.param window_from=15n
+.param window_to=65n
+.param window_at={start+3*cycle/2-0.5n+window_from+(1-short_steps)*1}
+vshort_steps short_steps 0 pulse(0 1m {window_at} 50p 50p 50p 200p {(window_to-window_from)/200p})
+rshort_steps short_steps 0 1meg
+
 * supplies rise from zero, so the operating point is unique and the sr latch powers up on its own
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vref_source vref_source 0 pwl(0 0 {ramp} {vref})
-rvref vref_source vref 10
+.include bench/reference.inc
 xdecouple1 vref 0 cap_cmim w=12.9u l=12.9u
 xdecouple2 vref 0 cap_cmim w=12.9u l=12.9u
 xdecouple3 vref 0 cap_cmim w=12.9u l=12.9u
@@ -51,54 +61,7 @@ xload_p dec_b dec vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 xload_n dec_b dec 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * replica line
-xrl_offset rl vdd 0 replica_offset_cell
-xrl1 rl vdd 0 replica_cell
-xrl2 rl vdd 0 replica_cell
-xrl3 rl vdd 0 replica_cell
-xrl4 rl vdd 0 replica_cell
-xrl5 rl vdd 0 replica_cell
-xrl6 rl vdd 0 replica_cell
-xrl7 rl vdd 0 replica_cell
-xrl8 rl vdd 0 replica_cell
-xrl9 rl vdd 0 replica_cell
-xrl10 rl vdd 0 replica_cell
-xrl11 rl vdd 0 replica_cell
-xrl12 rl vdd 0 replica_cell
-xrl13 rl vdd 0 replica_cell
-xrl14 rl vdd 0 replica_cell
-xrl15 rl vdd 0 replica_cell
-xrl16 rl vdd 0 replica_cell
-xrl17 rl vdd 0 replica_cell
-xrl18 rl vdd 0 replica_cell
-xrl19 rl vdd 0 replica_cell
-xrl20 rl vdd 0 replica_cell
-xrl21 rl vdd 0 replica_cell
-xrl22 rl vdd 0 replica_cell
-xrl23 rl vdd 0 replica_cell
-xrl24 rl vdd 0 replica_cell
-xrl25 rl vdd 0 replica_cell
-xrl26 rl vdd 0 replica_cell
-xrl27 rl vdd 0 replica_cell
-xrl28 rl vdd 0 replica_cell
-xrl29 rl vdd 0 replica_cell
-xrl30 rl vdd 0 replica_cell
-xrl31 rl vdd 0 replica_cell
-xrl32 rl vdd 0 replica_cell
-xrl33 rl vdd 0 replica_cell
-xrl34 rl vdd 0 replica_cell
-xrl35 rl vdd 0 replica_cell
-xrl36 rl vdd 0 replica_cell
-xrl37 rl vdd 0 replica_cell
-xrl38 rl vdd 0 replica_cell
-xrl39 rl vdd 0 replica_cell
-xrl40 rl vdd 0 replica_cell
-xrl41 rl vdd 0 replica_cell
-xrl42 rl vdd 0 replica_cell
-xrl43 rl vdd 0 replica_cell
-xrl44 rl vdd 0 replica_cell
-xrl45 rl vdd 0 replica_cell
-xrl46 rl vdd 0 replica_cell
-xrl47 rl vdd 0 replica_cell
+.include bench/replica_line.inc
 
 * compute line, four of its units driven by the plate source
 xcl_offset cl vdd 0 replica_offset_cell
@@ -155,22 +118,37 @@ rplate3 plate_source plate3 1k
 rplate4 plate_source plate4 1k
 
 .control
-save v(dec) v(rl) v(cl) v(vdd)
+save v(dec) v(rl) v(cl) v(vdd) v(xcmp.out_p) v(xcmp.out_n)
 * state that outlives one analysis is kept in variables, because each run opens a new plot
 let preset_at = start + cycle - 1n
 let sample_at = start + 3*cycle/2 - 2n
 let decide_at = start + 2*cycle - 1n
 let stop = start + 2*cycle
+let preset_from = start + cycle/2
+let preset_to = start + cycle
+let test_from = start + 3*cycle/2
 set preset_at = $&preset_at
 set sample_at = $&sample_at
 set decide_at = $&decide_at
 set stop = $&stop
+set preset_from = $&preset_from
+set preset_to = $&preset_to
+set test_from = $&test_from
 set step = $&polarity_step
+set undecided = 0
+set lost = 0
 
-* drawn threshold shift of the input pair, at the operating point before the supplies rise
-op
-let vth_shift_mv = (@n.xcmp.xm_in_p.nsg13_lv_nmos[vth] - @n.xcmp.xm_in_n.nsg13_lv_nmos[vth])*1e3
-set vth_shift_mv = $&vth_shift_mv
+* drawn threshold shifts (the sample's delvto) of the input devices and of each latch pair
+let shift = @n.xcmp.xm_in_p.nsg13_lv_nmos[delvto]*1e3
+set inp_shift = $&shift
+let shift = @n.xcmp.xm_in_n.nsg13_lv_nmos[delvto]*1e3
+set inn_shift = $&shift
+let shift = (@n.xcmp.xm_gate_p.nsg13_lv_pmos[delvto] - @n.xcmp.xm_gate_n.nsg13_lv_pmos[delvto])*1e3
+set latch_input_shift = $&shift
+let shift = (@n.xcmp.xm_cross_np.nsg13_lv_nmos[delvto] - @n.xcmp.xm_cross_nn.nsg13_lv_nmos[delvto])*1e3
+set latch_nmos_shift = $&shift
+let shift = (@n.xcmp.xm_cross_pp.nsg13_lv_pmos[delvto] - @n.xcmp.xm_cross_pn.nsg13_lv_pmos[delvto])*1e3
+set latch_pmos_shift = $&shift
 
 * polarity: cl 2 lsb below rl must give dec high, then 2 lsb above must give dec low
 let preset = -$step
@@ -182,9 +160,16 @@ meas tran supply find v(vdd) at=$preset_at
 meas tran dec_first find v(dec) at=$preset_at
 meas tran dec_second find v(dec) at=$decide_at
 let half = supply/2
-let polarity_ok = (dec_first gt half) * (dec_second lt half)
-print polarity_ok
 set threshold = $&half
+
+* an evaluation is decided when a latch output crossed vdd/2 before the clock fell
+let upper = v(xcmp.out_p)*(v(xcmp.out_p) ge v(xcmp.out_n)) + v(xcmp.out_n)*(v(xcmp.out_p) lt v(xcmp.out_n))
+meas tran peak_preset max upper from=$preset_from to=$preset_to
+meas tran peak_test max upper from=$test_from to=$stop
+let count = $undecided + (peak_preset lt half) + (peak_test lt half)
+set undecided = $&count
+let polarity_ok = (dec_first gt half) * (dec_second lt half) * (peak_preset gt half) * (peak_test gt half)
+print polarity_ok
 
 * bisection on the plate level after a high decision, and with two directions after a low one too
 let plate_low = -plate_range
@@ -213,10 +198,23 @@ foreach direction -1 1
     meas tran dec_test find v(dec) at=$decide_at
     meas tran rl_test find v(rl) at=$sample_at
     meas tran cl_test find v(cl) at=$sample_at
+    let upper = v(xcmp.out_p)*(v(xcmp.out_p) ge v(xcmp.out_n)) + v(xcmp.out_n)*(v(xcmp.out_p) lt v(xcmp.out_n))
+    meas tran peak_preset max upper from=$preset_from to=$preset_to
+    meas tran peak_test max upper from=$test_from to=$stop
+    let count = $undecided + (peak_preset lt $threshold) + (peak_test lt $threshold)
+    set undecided = $&count
     let input = rl_test - cl_test
     if (dec_preset gt $threshold) eq ($direction gt 0)
       echo "Error: the decision before the bisection step came out the wrong way"
     end
+
+    * an undecided evaluation ends the search: dec still holds the previous decision
+    if peak_test lt $threshold
+      echo "Error: undecided evaluation at plate level $middle, no offset for this sample"
+      set lost = 1
+      break
+    end
+
     * dec high: cl is still below rl, so the plate goes higher
     if dec_test gt $threshold
       set low = $middle
@@ -244,16 +242,27 @@ foreach direction -1 1
   end
 end
 
-* offset at the trip point, and the bracket left around it by the closest decisions
-let vth_shift_mv = $vth_shift_mv
-if directions lt 2
-  let offset_mv = $offset_after_high * 1e3
-  let residue_uv = $residue_after_high * 1e6
-  print offset_mv residue_uv vth_shift_mv
-else
-  let offset_mv = ($offset_after_high + $offset_after_low)/2 * 1e3
-  let hysteresis_mv = ($offset_after_high - $offset_after_low) * 1e3
-  let residue_uv = max($residue_after_high, $residue_after_low) * 1e6
-  print offset_mv hysteresis_mv residue_uv vth_shift_mv
+* the sample's shifts and its undecided count, then its offset at the trip point and the bracket
+* left around it by the closest decisions, unless an evaluation was undecided
+let inp_shift_mv = $inp_shift
+let inn_shift_mv = $inn_shift
+let pair_shift_mv = $inp_shift - $inn_shift
+let latch_input_shift_mv = $latch_input_shift
+let latch_nmos_shift_mv = $latch_nmos_shift
+let latch_pmos_shift_mv = $latch_pmos_shift
+let undecided = $undecided
+print inp_shift_mv inn_shift_mv pair_shift_mv latch_input_shift_mv latch_nmos_shift_mv latch_pmos_shift_mv
+print undecided
+if $lost eq 0
+  if directions lt 2
+    let offset_mv = $offset_after_high * 1e3
+    let residue_uv = $residue_after_high * 1e6
+    print offset_mv residue_uv
+  else
+    let offset_mv = ($offset_after_high + $offset_after_low)/2 * 1e3
+    let hysteresis_mv = ($offset_after_high - $offset_after_low) * 1e3
+    let residue_uv = max($residue_after_high, $residue_after_low) * 1e6
+    print offset_mv hysteresis_mv residue_uv
+  end
 end
 .endc

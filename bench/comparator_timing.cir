@@ -11,11 +11,11 @@ comparator timing and energy on the replica and compute lines
 .csparam probe_at={probe_at}
 
 * supplies rise from zero, so the operating point is unique and the sr latch powers up on its own;
-* the first cycle starts once vref has settled behind its 10 ohm
+* the first cycle starts once vref has settled behind the reference model
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vdd_cmp vdd_cmp 0 pwl(0 0 {ramp} {vdd})
 vref_source vref_source 0 pwl(0 0 {ramp} {vref})
-rvref vref_source vref 10
+.include bench/reference.inc
 xdecouple1 vref 0 cap_cmim w=12.9u l=12.9u
 xdecouple2 vref 0 cap_cmim w=12.9u l=12.9u
 xdecouple3 vref 0 cap_cmim w=12.9u l=12.9u
@@ -50,54 +50,7 @@ xload_p dec_b dec vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 xload_n dec_b dec 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * replica line
-xrl_offset rl vdd 0 replica_offset_cell
-xrl1 rl vdd 0 replica_cell
-xrl2 rl vdd 0 replica_cell
-xrl3 rl vdd 0 replica_cell
-xrl4 rl vdd 0 replica_cell
-xrl5 rl vdd 0 replica_cell
-xrl6 rl vdd 0 replica_cell
-xrl7 rl vdd 0 replica_cell
-xrl8 rl vdd 0 replica_cell
-xrl9 rl vdd 0 replica_cell
-xrl10 rl vdd 0 replica_cell
-xrl11 rl vdd 0 replica_cell
-xrl12 rl vdd 0 replica_cell
-xrl13 rl vdd 0 replica_cell
-xrl14 rl vdd 0 replica_cell
-xrl15 rl vdd 0 replica_cell
-xrl16 rl vdd 0 replica_cell
-xrl17 rl vdd 0 replica_cell
-xrl18 rl vdd 0 replica_cell
-xrl19 rl vdd 0 replica_cell
-xrl20 rl vdd 0 replica_cell
-xrl21 rl vdd 0 replica_cell
-xrl22 rl vdd 0 replica_cell
-xrl23 rl vdd 0 replica_cell
-xrl24 rl vdd 0 replica_cell
-xrl25 rl vdd 0 replica_cell
-xrl26 rl vdd 0 replica_cell
-xrl27 rl vdd 0 replica_cell
-xrl28 rl vdd 0 replica_cell
-xrl29 rl vdd 0 replica_cell
-xrl30 rl vdd 0 replica_cell
-xrl31 rl vdd 0 replica_cell
-xrl32 rl vdd 0 replica_cell
-xrl33 rl vdd 0 replica_cell
-xrl34 rl vdd 0 replica_cell
-xrl35 rl vdd 0 replica_cell
-xrl36 rl vdd 0 replica_cell
-xrl37 rl vdd 0 replica_cell
-xrl38 rl vdd 0 replica_cell
-xrl39 rl vdd 0 replica_cell
-xrl40 rl vdd 0 replica_cell
-xrl41 rl vdd 0 replica_cell
-xrl42 rl vdd 0 replica_cell
-xrl43 rl vdd 0 replica_cell
-xrl44 rl vdd 0 replica_cell
-xrl45 rl vdd 0 replica_cell
-xrl46 rl vdd 0 replica_cell
-xrl47 rl vdd 0 replica_cell
+.include bench/replica_line.inc
 
 * compute line as in an msb trial: sixteen dac plates held at vref through their pmos
 xcl_msb1 vdd cl vref vdd 0 dac_cell
@@ -163,6 +116,9 @@ xprobe_replica probe vdd 0 replica_cell
 save v(clk) v(dec) v(rl) v(cl) v(vdd) v(xcmp.out_p) v(xcmp.out_n) v(xcmp.q) v(xcmp.q_b) i(vdd_cmp)
 + v(xprobe_vref.plate) v(xprobe_ground.plate) v(xprobe_replica.plate)
 let errors = vector(2)
+set undecided = 0
+set earliest = 1
+set latest = 0
 let integration = vector(2)
 let period = vector(2)
 let period[0] = 250n
@@ -189,7 +145,9 @@ while run lt 2
   meas tran qb_start find v(xcmp.q_b) at=$&before
   let errors[run] = (abs(qb_start - q_start) lt supply - 2*tenth) + (dec_start gt tenth)*(dec_start lt supply - tenth)
 
-  * dec at the end of each evaluation and again just before the next evaluation
+  * dec at the end of each evaluation and again just before the next evaluation; an evaluation in
+  * which neither latch output reached vdd/2 before the clock fell is lost, whatever dec shows
+  let upper = v(xcmp.out_p)*(v(xcmp.out_p) ge v(xcmp.out_n)) + v(xcmp.out_n)*(v(xcmp.out_p) lt v(xcmp.out_n))
   let k = 0
   while k lt 4
     let expected = (k % 2) eq 0
@@ -198,6 +156,24 @@ while run lt 2
     meas tran held find v(dec) at=$&held_at
     meas tran kept find v(dec) at=$&kept_at
     let errors[run] = errors[run] + ((held gt half) ne expected) + ((kept gt half) ne expected)
+
+    * regeneration: clock rise to the first latch output's crossing of vdd/2
+    let from_rise = start + k*cycle
+    meas tran rise_at when v(clk)=$&half rise=1 from=$&from_rise
+    meas tran fall_at when v(clk)=$&half fall=1 from=$&rise_at
+    meas tran peak max upper from=$&rise_at to=$&fall_at
+    if peak gt half
+      meas tran parted_at when upper=$&half rise=1 from=$&rise_at
+      let regeneration = parted_at - rise_at
+      let bound = min($earliest, regeneration)
+      set earliest = $&bound
+      let bound = max($latest, regeneration)
+      set latest = $&bound
+    else
+      let count = $undecided + 1
+      set undecided = $&count
+      let errors[run] = errors[run] + 1
+    end
     let k = k + 1
   end
 
@@ -272,7 +248,11 @@ let shortest = integration[0]*(integration[0] lt integration[1]) + integration[1
 let integration_ratio = shortest / plate_tau
 let integration_ns = integration[0]*1e9
 let plate_tau_ps = plate_tau*1e12
-print decision_errors_4m decision_errors_8m integration_ratio
+let regeneration_earliest_ns = $earliest*1e9
+let regeneration_latest_ns = $latest*1e9
+let undecided = $undecided
+print decision_errors_4m decision_errors_8m integration_ratio undecided
 print integration_ns decision_ns energy_fj input_mv plate_tau_ps
+print regeneration_earliest_ns regeneration_latest_ns
 .endc
 .end
