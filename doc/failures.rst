@@ -323,3 +323,30 @@ tools/bench_times.tcl gave the bench model 28.2 minutes in the CI run of commit 
 Cause: the time of the file that a link names was read in place of the link's own.
 
 Fix: bench_times reads each file's own time (``file lstat``), with tests of a deck bench, of a command bench holding a link to a file two hours older, and of a folder without runs (tests/tools/bench_times.test). Read again so, that CI run added up to 178.5 CPU-minutes, not 191.4.
+
+The latch grown whole gave its NMOS pair a larger share of the offset
+---------------------------------------------------------------------
+
+With the input pair at 8 / 3 um and every latch device at 2 / 0.5 um (1 um2), a gate offset of 5 mV on one device of the regenerative NMOS pair moved the comparator's offset by 3.96 mV at ff_hot and by 0.58 mV at tt (nominal models, one bisection of 9 decisions in the offset testbench, ngspice runs of 2026-12-26 outside signoff). With the NMOS pair's 5.5 mV of sigma that alone would have been about 4 mV of offset sigma at ff_hot, and the comparator took 127 fJ a decision at tt against 61 fJ before.
+
+Cause: the large regenerative PMOS pair slows the common rise of the latch outputs, so at ff_hot the NMOS pair engages while the first stage has integrated little.
+
+Fix: the PMOS pair back at 0.5 / 0.5 um (no measurable share of its own) and the latch inputs at 4 / 0.25 um, which engage later. The NMOS pair's share fell to 0.08 mV a mV, and comparator_offset gave 1.07 mV at tt and 1.16 mV at ff_hot over 30 samples (doc/comparator.rst).
+
+The resized comparator is over its energy budget
+------------------------------------------------
+
+comparator_timing at tt (run of 2026-12-26) gives 118 fJ a decision, 0.59 pJ for the five decisions of a conversion against the 0.4 pJ of the power budget.
+
+Cause: the latch devices at 1 um2 put their gate capacitance on the latch outputs, one of which charges to VDD at every decision. The sizes near 80 fJ a decision left the NMOS pair a share of about 1.6 mV of offset at ff_hot.
+
+Fix: none yet. The offset was given priority. The column's power rows (limits of 1.5 uW and 0.2 uW) have not been rerun with this comparator.
+
+The short steps cost more than CI's budget
+------------------------------------------
+
+With the short-step window from 15 ns to 65 ns after each CLK rise of a bisection, which holds the regeneration of every corner (20.4 ns at ff_hot to 54.6 ns at ss_cold, comparator_timing, 2026-12-26), one sample of comparator_offset at tt took 149 s against 53 s without it, and one transient of comparator_line at ss_cold about 5640 time points against 1290. Without the window comparator_offset already takes 27 and 28 CPU-minutes at tt and ff_hot, against the 16 CPU-minutes that CI's budget gives the two together, and half of that is the reference model's ring near 40 MHz (1555 time points a transient against 675 behind 10 Ohm).
+
+Cause: the resized comparator regenerates over a wider spread of times across the corners, so one window that holds them all is 50 ns long, and a breakpoint every 50 ps gives about 90 time points a nanosecond.
+
+Fix: none yet. The offset and line runs of 2026-12-26 were made without the window, and none of their evaluations was undecided.
