@@ -106,6 +106,7 @@ set clock_rise = $&clock_rise
 set clock_fall = $&clock_fall
 set undecided = 0
 set lost = 0
+set latest_parting = 0
 
 * one lsb of input, from the line's step for one unit of nudge at code 0
 alterparam code=0
@@ -152,6 +153,11 @@ foreach code 0 16 31
     * an undecided evaluation ends the search: dec still holds the previous decision
     let upper = v(xcmp.out_p)*(v(xcmp.out_p) ge v(xcmp.out_n)) + v(xcmp.out_n)*(v(xcmp.out_p) lt v(xcmp.out_n))
     meas tran peak max upper from=$clock_rise to=$clock_fall
+    let half = supply/2
+    set half = $&half
+    meas tran parted when upper=$half rise=1 from=$clock_rise
+    let latest = max($latest_parting, (parted - $clock_rise)*1e9)
+    set latest_parting = $&latest
     if peak lt supply/2
       let count = $undecided + 1
       set undecided = $&count
@@ -190,7 +196,8 @@ let lowest = min(min(trip_d0_lsb, trip_d16_lsb), trip_d31_lsb)
 let trip_spread_lsb = highest - lowest
 let trip_mean_lsb = (trip_d0_lsb + trip_d16_lsb + trip_d31_lsb)/3
 let undecided = $undecided
-print undecided
+let latest_parting_ns = $latest_parting
+print undecided latest_parting_ns
 if $lost eq 0
   print lsb_mv trip_d0_lsb trip_d16_lsb trip_d31_lsb trip_spread_lsb trip_mean_lsb
 end

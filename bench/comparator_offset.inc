@@ -15,10 +15,10 @@
 
 * short steps around the regeneration of the decision under test: breakpoints every 50 ps, after
 * each of which ngspice restarts at a tenth of the gap, so no step in the window exceeds about 25 ps.
-* the window holds the regeneration at every corner (comparator_timing) with margin;
-* short_steps=0 in the deck moves it past the end of the run
-.param window_from=15n
-.param window_to=65n
+* The window holds the latest parting of a bisection (latest_parting_ns, 35 ns at tt and 23.5 ns at
+* ff_hot), chosen by supply for ss_cold, tt and ff_hot; short_steps=0 moves it past the run's end
+.param window_from={vdd < 1.14 ? 30n : (vdd > 1.26 ? 13n : 22n)}
+.param window_to={vdd < 1.14 ? 58n : (vdd > 1.26 ? 28n : 40n)}
 .param window_at={start+3*cycle/2-0.5n+window_from+(1-short_steps)*1}
 vshort_steps short_steps 0 pulse(0 1m {window_at} 50p 50p 50p 200p {(window_to-window_from)/200p})
 rshort_steps short_steps 0 1meg
@@ -137,6 +137,7 @@ set test_from = $&test_from
 set step = $&polarity_step
 set undecided = 0
 set lost = 0
+set latest_parting = 0
 
 * drawn threshold shifts (the sample's delvto) of the input devices and of each latch pair
 let shift = @n.xcmp.xm_in_p.nsg13_lv_nmos[delvto]*1e3
@@ -201,6 +202,9 @@ foreach direction -1 1
     let upper = v(xcmp.out_p)*(v(xcmp.out_p) ge v(xcmp.out_n)) + v(xcmp.out_n)*(v(xcmp.out_p) lt v(xcmp.out_n))
     meas tran peak_preset max upper from=$preset_from to=$preset_to
     meas tran peak_test max upper from=$test_from to=$stop
+    meas tran parted when upper=$threshold rise=1 from=$test_from
+    let latest = max($latest_parting, (parted - $test_from)*1e9)
+    set latest_parting = $&latest
     let count = $undecided + (peak_preset lt $threshold) + (peak_test lt $threshold)
     set undecided = $&count
     let input = rl_test - cl_test
@@ -251,6 +255,8 @@ let latch_input_shift_mv = $latch_input_shift
 let latch_nmos_shift_mv = $latch_nmos_shift
 let latch_pmos_shift_mv = $latch_pmos_shift
 let undecided = $undecided
+let latest_parting_ns = $latest_parting
+print latest_parting_ns
 print inp_shift_mv inn_shift_mv pair_shift_mv latch_input_shift_mv latch_nmos_shift_mv latch_pmos_shift_mv
 print undecided
 if $lost eq 0

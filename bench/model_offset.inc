@@ -4,4 +4,5 @@
 .param plate_range=0.86
 .param polarity_step=1.0
 .param bisection_steps=12
+.param short_steps=1
 .include bench/comparator_offset.inc

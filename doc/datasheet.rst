@@ -381,7 +381,7 @@ and DEC goes high when the input is below zero. RESET clears DEC. The parameters
    * - noise_uv (estimate from .noise)
      - 277
 
-In that run the model and the transistors agreed within @@AGREE_500K@@ LSB at 500 kS/s and @@AGREE_50K@@ LSB at 50 kS/s (model_agreement, limit 0.5 LSB), and the transistor column converted all 17 levels exactly at both speeds. Both whole-column runs count the evaluations in which neither latch output crossed VDD/2 before CMPCLK fell (row model_undecided, at most 0), and a run with one is not compared. With one comparator input device at half width (the planted fault) the offset is @@FAULT_OFFSET@@ mV and every code of the model comes out one count low.
+In that run the model and the transistors agreed within @@AGREE_500K@@ LSB at 500 kS/s and @@AGREE_50K@@ LSB at 50 kS/s (model_agreement, limit 0.5 LSB), and the transistor column converted all 17 levels exactly at both speeds. Both whole-column runs count the evaluations in which neither latch output crossed VDD/2 before CMPCLK fell (row model_undecided, at most 0), and a run with one is not compared. With one comparator input device at half width (the planted fault) the offset is 27.6 mV and the model's codes come out up to two counts low (model_budget at tt on the patched copy, 2026-12-26).
 
 The dot product's SNR is scored on the codes. The bench measures the comparator's offset at its corner over 30 fixed-seed mismatch samples of a deck of its own (the comparator and both reset switches between two line capacitors, a first decision of known sign, then a bisection of 8 decisions), and converts each of 10,000 fixed-seed random vectors on a column of its own, whose offset is drawn from the measured mean and sigma, with the noise estimate. The bench fails if the sigma of the drawn offsets is more than 5 % from the measured one. snr_db is the variance of n over the mean square of the code less n; line_snr_db is the same ratio for the line's estimate of n at the last decision, before quantization.
 

@@ -186,8 +186,8 @@ The column as signed off at commit 79e4319 was read again (netlists, benches, wa
    * - M2
      - comparator_offset gave 2.12, 2.12 and 2.71 mV of sigma at tt, ss_cold and ff_hot, while the smallest margin at ff_hot was 0.42 LSB (5.3 mV), so about one column in twenty would miss a code there.
      - serious
-     - COMPARATOR_FIX
-     - COMPARATOR_COVER
+     - The input pair at 8/3 um (24 um2, four times its area), the latch's input PMOS at 4/0.25 um and its NMOS pair at 2/0.5 um (1 um2 each); the latch's PMOS pair stays at 0.5/0.5 um, because at 1 um2 it raised the NMOS pair's share fivefold at ff_hot (doc/failures.rst).
+     - comparator_offset, 30 fixed-seed samples each (schematic, 2026-12-26): sigma 1.07 mV at tt, 1.05 mV at ss_cold and 1.16 mV at ff_hot; comparator_offset_budget at most 1.5 mV at tt and ff_hot, ss_cold in make mismatch. The comparator now takes 118 fJ a decision at tt, over its 0.4 pJ budget for five (doc/comparator.rst).
    * - M3
      - A flat 10 ohm source onto the column's 1.2 pF holds VREF better than a real reference above its bandwidth, so the VREF rows could not fail (worst term 1e-7 LSB).
      - serious
@@ -247,4 +247,4 @@ The column as signed off at commit 79e4319 was read again (netlists, benches, wa
      - Four times the input capacitance raises the kickback to about 5 LSB of common mode on each line, and a capacitance mismatch d between CL and RL turns it into 5d LSB between them, which the spread over D does not see.
      - moderate
      - A row on comparator_line's mean trip point beside its spread; the drawn lines match within 0.1 %.
-     - comparator_line_trip_mean, within 0.05 LSB at ss_cold and fs_hot: LINE_COVER
+     - comparator_line_trip_mean, within 0.05 LSB at ss_cold and fs_hot: -0.0001 and -0.0012 LSB beside spreads of 0.0059 and 0.0006 LSB (extracted array, 2026-12-26, without the short steps).
