@@ -13,10 +13,11 @@ comparator on the real lines, trip point against the dac code
 
 * short steps around the regeneration of each evaluation: breakpoints every 50 ps, after each of
 * which ngspice restarts at a tenth of the gap, so no step in the window exceeds about 25 ps.
-* the window holds the regeneration at every corner (comparator_timing) with margin
+* The window holds the latch's parting in the bisections at both corners of the bench, 26 to 35 ns
+* after the clock at fs_hot and 41 to 57.5 ns at ss_cold (latest_parting_ns without the window)
 .param short_steps=1
-.param window_from=15n
-.param window_to=65n
+.param window_from=24n
+.param window_to=60n
 .param window_at={start+3*cycle/2+window_from+(1-short_steps)*1}
 vshort_steps short_steps 0 pulse(0 1m {window_at} 50p 50p 50p 200p {(window_to-window_from)/200p})
 rshort_steps short_steps 0 1meg

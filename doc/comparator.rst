@@ -175,8 +175,8 @@ their replica line from bench/replica_line.inc.
 Testbench              Content                                               Time
 =====================  ====================================================  ===============
 comparator_offset      comparator between two lines of replica units with    53 s a sample
-                       both reset switches; a step of each sign, then one    at tt, 149 s
-                       bisection of 11 decisions after a high decision       with short steps
+                       both reset switches; a step of each sign, then one    at tt, @@OFFSET_TIME@@
+                       bisection of 9 decisions after a high decision        with short steps
 comparator_hysteresis  the same deck with a second bisection after a low
                        decision; prints the difference of the two
 comparator_timing      comparator on its lines, 16 DAC cells held at VREF    25 s at tt
@@ -205,10 +205,14 @@ short steps in a window around the regeneration of the decision under test. A
 pulse source with NP pulses (short_steps in the deck) places a breakpoint every
 50 ps in the window, and after each breakpoint ngspice restarts at a tenth of
 the gap and doubles its step, so no step in the window is longer than about
-25 ps. The window runs from 15 ns to 65 ns after CLK rises, which holds the
-regeneration that comparator_timing gives at every corner (20.4 ns at ff_hot to
-54.6 ns at ss_cold) with 5 ns before and 10 ns after it for inputs closer to
-the trip point. The decision of known sign before it is 2 LSB from its trip
+25 ps. In comparator_offset the window is placed by supply: from 22 ns to 40 ns
+after CLK rises at tt, from 13 ns to 28 ns at ff_hot and from 30 ns to 58 ns at
+ss_cold. The bench prints the latest parting of the latch over its bisection
+(latest_parting_ns), 34 to 35 ns at tt and 23.3 to 23.5 ns at ff_hot in runs of
+two samples, and the window holds it at each corner. In comparator_line, which
+runs at ss_cold and fs_hot, both at 1.08 V, the window runs from 24 ns to 60 ns
+after CLK rises, which holds the latest parting of 34.8 ns at fs_hot and
+57.5 ns at ss_cold that the bench printed without the window. The decision of known sign before it is 2 LSB from its trip
 point and keeps the long steps.
 
 The short steps cost this, at tt, one sample each, the same deck with
