@@ -5,6 +5,6 @@ whole column at 500 kS/s with short steps around each regeneration, for mismatch
 .include tests/cases/conversion_500k/stimulus.inc
 .include bench/pin_buffers.inc
 .include bench/regeneration_window.inc
-.include tests/cases/regeneration_steps/every_period.inc
+.include tests/cases/conversion_500k/regeneration.inc
 .include bench/conversion.inc
 .end

@@ -4,7 +4,6 @@ weight pattern read back by one-hot conversions with short steps around each reg
 .include tests/cases/memory/timing.inc
 .include tests/cases/memory/stimulus.inc
 .include bench/regeneration_window.inc
-.param window_origin={power_from}
-.include tests/cases/regeneration_steps/last_trials.inc
+.include tests/cases/memory/regeneration.inc
 .include bench/conversion.inc
 .end

@@ -249,8 +249,8 @@ Offset
 comparator_offset runs 30 fixed-seed mismatch samples, clocked at 4 MHz.
 Each decision starts from power-up: one decision of known sign (CL 23.4 mV,
 about 2 LSB, below or above RL), a reset of both lines, and the decision under
-test, whose plate level is set by a bisection of 11 decisions over +-0.171 V of
-plate, which moves the input by about +-13 mV. The offset is V(INP) - V(INN)
+test, whose plate level is set by a bisection of 9 decisions over +-0.09 V of
+plate, which moves the input by about +-6.8 mV, six sigma of the offset. The offset is V(INP) - V(INN)
 measured on the lines midway between the closest high and low decisions, and
 the residue is half the distance between them. comparator_hysteresis is the
 same deck with a second bisection after a low decision, and prints the
@@ -283,8 +283,12 @@ stops there, prints an error and no offset, and the sample fails its row.
 The table comes from ``signoff sim signoff/column.toml comparator_offset
 --corner CORNER --samples 30 -j 2`` at each corner (runs of 2026-12-26,
 schematic, 30 samples, the sizes above). These runs were made with the short
-steps off (short_steps=0 in the deck), because with them a run takes about
-three times as long (see below); no evaluation of any sample was undecided.
+steps off (short_steps=0 in the deck) and a bisection of 11 decisions over
++-0.171 V; no evaluation of any sample was undecided. The committed deck, with
+9 decisions and the short steps in the window of each corner, gave 1.07 mV at
+tt and 1.16 mV at ff_hot over the same 30 samples (runs of 2026-12-26), with no
+undecided evaluation and the latest parting at 33.9 to 35.2 ns and 22.7 to
+24.2 ns, inside the windows.
 A sample k draws the same device shifts at every corner. The shares are the
 coefficients of a least-squares fit of the 30 offsets to the four shifts,
 times the sigma of each shift.

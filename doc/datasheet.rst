@@ -460,7 +460,42 @@ Corners where the ranges cross
 Mismatch
 ~~~~~~~~
 
-@@MISMATCH@@
+``make mismatch`` runs, outside CI and on the extracted array, the 500 kS/s sweep with 10 fixed-seed mismatch samples at tt, ss_cold and ff_hot (bench mismatch_500k), the memory read with 30 samples at tt and ff_hot (mismatch_memory) and comparator_offset with 30 samples at ss_cold. The two whole-column decks are conversion_500k and memory with short steps around the regeneration: a breakpoint every 50 ps over 20 ns, from 16, 36 and 52 ns after CMPCLK rises at ff_hot, tt and ss_cold (bench/regeneration_window.inc), which hold the latch's parting for inputs from about 1 mV down to a few tens of microvolts. They fall only on the trials whose residue is half an LSB, D = n or n + 1, the only ones that can come within millivolts of a trip point; tools/make_cases.tcl lists them for each case in tests/cases/conversion_500k/regeneration.inc and tests/cases/memory/regeneration.inc, one pulse train of 100 pulses a trial. Each sample draws its own mismatch in the order of the deck's devices, so sample k of one bench is not sample k of another.
+
+The runs of 2026-12-26 below were made with the present comparator, deck and windows (the memory read in a copy of commit 99ddfbf holding the comparator and the window placement, whose comparator netlist differs from the committed one in comments only; its windows fell on both the D = 2 and the D = 1 trial of every conversion, a superset of the present ones). Not all of make mismatch was run: it takes about 14 minutes of one core a memory sample and more a sweep sample, and the runs that were not made stand in signoff/pending.
+
+.. list-table:: Mismatch samples, extracted array, runs of 2026-12-26
+   :header-rows: 1
+
+   * - Bench and corner
+     - Samples run
+     - Rows read wrong or code error
+     - Smallest margin on the lines
+     - Undecided evaluations
+   * - mismatch_memory, ff_hot
+     - 15 of 30 (samples 1 to 15)
+     - 0 rows in each
+     - 0.445 to 0.474 LSB
+     - 0 in each
+   * - mismatch_memory, tt
+     - not run
+     -
+     -
+     -
+   * - mismatch_500k, tt, ss_cold, ff_hot
+     - not run
+     -
+     -
+     -
+   * - comparator_offset, ss_cold
+     - 30 of 30
+     - sigma 1.05 mV, largest +2.36 mV (sample 26)
+     -
+     - 0 in each
+
+The ss_cold offset run used the deck of that day with its 11 decisions and without the short steps; the tt and ff_hot offsets are in the error budget above. A mismatch sample of memory at ff_hot took 12.7 to 16.4 minutes beside other runs (about 90,000 time points), against about 7 minutes and 33,000 points for the nominal deck, so the windows about double the run.
+
+An earlier column with an input pair of 4/1.5 um read twelve of its sixteen rows wrong in the memory deck's sample 29 at tt: its pair's threshold shift was +7.21 mV (3.2 sigma of that pair), and its latch stood balanced through those twelve evaluations, which the undecided count now catches (doc/failures.rst).
 
 CI time
 ~~~~~~~

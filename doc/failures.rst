@@ -394,7 +394,7 @@ The first short-step windows of the mismatch decks were placed from comparator_t
 
 Cause: the comparator parts more slowly on the column's lines than on the bench's, and the closer its input to the trip point the later it parts: about 2.6 ns later for each factor e of smaller input at ff_hot, 4.4 ns at tt and 5.9 ns at ss_cold (nominal memory runs of the same day), which puts an input of 1 mV at 25, 38 and 53 ns and one of 20 uV at 36, 55 and 76 ns.
 
-Fix: the windows are 20 ns long from 16, 36 and 52 ns after CMPCLK at ff_hot, tt and ss_cold (bench/regeneration_window.inc), in the memory read only at the trials D = 2 and D = 1, the only ones of a one-hot read whose residue is half an LSB (a first run placed them one period late, on the D = 1 trial and the next reset, which the largest step of 2.2 ns inside the intended window of the D = 2 trial showed). With the resized comparator's regeneration time constant of 2.6 to 5.9 ns the steps of 1.1 to 1.8 ns that the bench takes before the window part a latch as the nominal runs show; a latch still balanced at a window's end is counted as undecided.
+Fix: the windows are 20 ns long from 16, 36 and 52 ns after CMPCLK at ff_hot, tt and ss_cold (bench/regeneration_window.inc), and fall only on the trials whose residue is half an LSB (D = n or n + 1), which in the memory read are the trials D = 2 and D = 1. A window repeated on every clock period would have added about 480,000 time points to a sample of the 500 kS/s sweep; tools/make_cases.tcl now lists the near trials of each case, 49 in conversion_500k and 28 in memory, as pulse trains with a breakpoint every 50 ps (a first run placed them one period late, on the D = 1 trial and the next reset, which the largest step of 2.2 ns inside the intended window of the D = 2 trial showed). With the resized comparator's regeneration time constant of 2.6 to 5.9 ns the steps of 1.1 to 1.8 ns that the bench takes before the window part a latch as the nominal runs show; a latch still balanced at a window's end is counted as undecided.
 
 The latch grown whole gave its NMOS pair a larger share of the offset
 ---------------------------------------------------------------------

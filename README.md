@@ -51,7 +51,7 @@ On a fresh machine, from the project's root:
 
 `make sweep` keeps signoff's whole output in build/sweep_tt.log and its run folder in build/sweep_tt/. It prints one line for each level, from n = 0 to n = 16, with the number of conversions at that level, the codes read and their errors (a level read as two different codes shows both), and then signoff's rows for the run (function, code error, power, smallest margin, VREF term and undecided evaluations). signoff words a row that holds as "met on the schematic" because some blocks of the run were simulated from their schematics, and a row is signed off only when it holds at every corner on extracted netlists. In this run the drawn unit array is simulated from its extracted netlist, and the drivers, reset switches, comparator and the kit buffers on the pins from their schematics. The last line of the log ("Not a sign-off. Schematic of ...") names those blocks. On a quiet machine it took 8 minutes 45 seconds (2026-12-26). To run one bench at one corner on one core while working: `signoff sim signoff/column.toml conversion_500k --corner tt -j 1` (`-j 1` keeps it to one core; each ngspice run is one thread).
 
-`make netlists` and `make cases` remake the generated netlists and bench stimuli, which are committed. `make layout` draws the unit array into build/layout/cap_array.gds and `make doc/plots/cap_array.png` its picture. Outside CI, `make crossings` (about 58 CPU-minutes) runs each block's shortest bench where the specification's ranges cross, and `make mismatch` (about 370 CPU-minutes) the fixed-seed mismatch samples of the level sweep and the memory read; doc/datasheet.rst records both. `make model-records` runs the model over 100,000 fixed-seed random vectors for its transfer curve and code histogram. `make leakage` runs the off-current bench of doc/failures.rst at ff_hot, tt and ss_cold. `python3 tools/plot_datasheet.py build/signoff/column` draws the datasheet's plots from a finished `signoff run` and needs matplotlib.
+`make netlists` and `make cases` remake the generated netlists and bench stimuli, which are committed. `make layout` draws the unit array into build/layout/cap_array.gds and `make doc/plots/cap_array.png` its picture. Outside CI, `make crossings` (about 58 CPU-minutes) runs each block's shortest bench where the specification's ranges cross, and `make mismatch` the fixed-seed mismatch samples of the level sweep at tt, ss_cold and ff_hot, of the memory read at tt and ff_hot and of the comparator's offset at ss_cold, with short steps around each regeneration (about 1,600 CPU-minutes, estimated from a memory sample's 14 minutes; only part of it has been run, which doc/datasheet.rst records). `make model-records` runs the model over 100,000 fixed-seed random vectors for its transfer curve and code histogram. `make leakage` runs the off-current bench of doc/failures.rst at ff_hot, tt and ss_cold. `python3 tools/plot_datasheet.py build/signoff/column` draws the datasheet's plots from a finished `signoff run` and needs matplotlib.
 
 ## Tools
 
