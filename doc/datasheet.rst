@@ -118,6 +118,29 @@ Conversion
 
 The logic sets each trial at a rising edge and samples DEC at the next. A trial bit is kept when DEC is high. The code and VALID appear at the rising edge that starts the next reset cycle, and VALID is high for that one cycle. With SPEED high the column stays in reset for 72 more cycles, so one conversion takes 80 cycles.
 
+Timing
+~~~~~~
+
+Over the five corners (comparator_timing in the CI run of 2026-12-26 at commit 5ef6d21, comparator schematic on its lines with the slowest plate driver, inputs of about 1.07 mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Range over the corners
+   * - plate time constant after a DAC step
+     - 58 to 78 ps
+   * - comparator integration, CMPCLK rise to latch outputs 10 % of VDD apart
+     - 16.2 to 40.3 ns
+   * - regeneration, CMPCLK rise to a latch output at VDD/2
+     - 20.4 to 54.6 ns
+   * - decision, CMPCLK rise to DEC at VDD/2
+     - 21.8 to 48.8 ns
+   * - comparator energy a decision
+     - 70 to 227 fJ
+
+These decisions fit the 62.5 ns of CMPCLK at 8 MHz, with no decision error at 4 or 8 MHz at any corner. On the column's lines the latch parts later than on the bench's, and the later the closer its input to the trip point: at ss_cold an input of 5.6 mV parts 43 ns after CMPCLK and one of about 0.2 mV would take the whole 62.5 ns (nominal memory run of 2026-12-26, doc/failures.rst), which at 1 MS/s needs an offset within 0.2 mV of a margin of about 5.6 mV.
+
 Reference
 ~~~~~~~~~
 
@@ -236,98 +259,92 @@ The fault dac_top_plate, a DAC unit whose top plate misses the line, fails the a
 Results
 -------
 
-Every figure below names its run and says where it comes from. Unless a table says otherwise, the figures come from the CI run of 2026-12-26 at commit 6766589 (``.ci/run`` on a clean clone, which runs ``signoff run`` on signoff/column.toml and signoff/cap_array.toml), in which the whole-column benches simulate the extracted netlist of the drawn unit array (``signoff extract`` of build/layout/cap_array.gds, capacitance only) with every other block, and the kit buffers on the pins, from their schematics. comparator_offset and comparator_timing simulate the comparator's schematic on estimated line loads. One bench at one corner can be rerun with ``signoff sim signoff/column.toml BENCH --corner CORNER -j 1``. Rows that are not met, and parts not built yet, stand in signoff/pending.
+Every figure below names its run and says where it comes from. Unless a table says otherwise, the figures come from the CI run of 2026-12-26 at commit 5ef6d21 (``.ci/run`` on a clean clone, which runs ``signoff run`` on signoff/column.toml and signoff/cap_array.toml), in which the whole-column benches simulate the extracted netlist of the drawn unit array (``signoff extract`` of build/layout/cap_array.gds, capacitance only) with every other block, and the kit buffers on the pins, from their schematics. comparator_offset and comparator_timing simulate the comparator's schematic on estimated line loads. VREF comes through the reference model of the Reference section in every bench. One bench at one corner can be rerun with ``signoff sim signoff/column.toml BENCH --corner CORNER -j 1``. Rows that are not met, and parts not built yet, stand in signoff/pending.
 
-.. list-table:: Conversion on the extracted array, CI run of 2026-12-26 at commit 6766589
+.. list-table:: Conversion on the extracted array, CI run of 2026-12-26 at commit 5ef6d21
    :header-rows: 1
 
    * - Corner
      - 500 kS/s, 28 conversions: code error, smallest margin (level)
-     - 1 MS/s, 28 conversions: code error, smallest margin (level)
+     - 1 MS/s, 17 conversions: code error, smallest margin (level)
      - 50 kS/s, 17 conversions: code error, smallest margin (level)
      - Memory read errors, 16 rows (smallest margin)
      - LSB
    * - tt, 1.20 V, 27 C
-     - 0 LSB, 0.457 LSB (0)
-     - 0 LSB, 0.458 LSB (0)
-     - 0 LSB, 0.457 LSB (0)
-     - 0 (0.464 LSB)
-     - 12.96 mV
+     - 0 LSB, 0.465 LSB (0)
+     - 0 LSB, 0.466 LSB (8)
+     - 0 LSB, 0.464 LSB (0)
+     - 0 (0.463 LSB)
+     - 12.04 mV
    * - ss_cold, 1.08 V, 0 C
-     - 0 LSB, 0.465 LSB (8)
-     - 0 LSB, 0.465 LSB (8)
-     - 0 LSB, 0.474 LSB (16)
-     - 0 (0.461 LSB)
-     - 13.16 mV
+     - 0 LSB, 0.463 LSB (2)
+     - 0 LSB, 0.463 LSB (2)
+     - 0 LSB, 0.473 LSB (16)
+     - 0 (0.458 LSB)
+     - 12.29 mV
    * - ff_hot, 1.32 V, 70 C
-     - 0 LSB, 0.420 LSB (8)
-     - 0 LSB, 0.416 LSB (8)
-     - 0 LSB, 0.422 LSB (6)
-     - 0 (0.469 LSB)
-     - 12.73 mV
+     - 0 LSB, 0.421 LSB (8)
+     - 0 LSB, 0.459 LSB (4)
+     - 0 LSB, 0.423 LSB (6)
+     - 0 (0.461 LSB)
+     - 11.75 mV
    * - sf_cold, 1.08 V, 0 C
-     - 0 LSB, 0.468 LSB (8)
-     - 0 LSB, 0.468 LSB (8)
+     - 0 LSB, 0.467 LSB (8)
+     - 0 LSB, 0.466 LSB (8)
      - not run (no row at this corner)
-     - 0 (0.464 LSB)
-     - 12.96 mV
+     - 0 (0.461 LSB)
+     - 12.05 mV
    * - fs_hot, 1.08 V, 70 C
-     - 0 LSB, 0.455 LSB (0)
-     - 0 LSB, 0.453 LSB (0)
+     - 0 LSB, 0.456 LSB (0)
+     - 0 LSB, 0.466 LSB (8)
      - not run (no row at this corner)
-     - 0 (0.464 LSB)
-     - 12.95 mV
+     - 0 (0.462 LSB)
+     - 12.03 mV
 
 The smallest margin is the residue on the lines, V(RL) - V(CL) just before the clock, at the decision closest to its threshold, in LSB; half an LSB is the most that the charge balance leaves. It holds the line's own errors (RRST and switch residue, droop, the offset unit's placement, coupling) and not the comparator's offset, which is budgeted below. The level is the popcount of the conversion that holds that decision.
 
-.. list-table:: Power on the extracted array, CI run of 2026-12-26 at commit 6766589
+.. list-table:: Power on the extracted array, CI run of 2026-12-26 at commit 5ef6d21
    :header-rows: 1
 
    * - Corner
      - 500 kS/s: total (column, pins)
-     - 1 MS/s: total (column, pins)
      - 50 kS/s: total (column, pins)
    * - tt, 1.20 V, 27 C
-     - 0.685 uW (0.463, 0.222)
-     - 1.351 uW (0.921, 0.430)
-     - 0.107 uW (0.066, 0.040)
+     - 0.795 uW (0.573, 0.222)
+     - 0.117 uW (0.077, 0.040)
    * - ss_cold, 1.08 V, 0 C
-     - 0.518 uW (0.363, 0.155)
-     - 1.033 uW (0.724, 0.309)
-     - 0.067 uW (0.049, 0.018)
+     - 0.584 uW (0.429, 0.155)
+     - 0.073 uW (0.055, 0.018)
    * - ff_hot, 1.32 V, 70 C
-     - 1.383 uW (0.812, 0.572)
-     - 2.350 uW (1.473, 0.877)
-     - 0.577 uW (0.239, 0.338)
+     - 1.604 uW (1.031, 0.573)
+     - 0.600 uW (0.262, 0.338)
    * - sf_cold, 1.08 V, 0 C
-     - 0.534 uW (0.371, 0.164)
-     - 1.055 uW (0.732, 0.323)
+     - 0.606 uW (0.442, 0.164)
      - not run
    * - fs_hot, 1.08 V, 70 C
-     - 0.623 uW (0.426, 0.197)
-     - 1.194 uW (0.827, 0.366)
+     - 0.699 uW (0.502, 0.197)
      - not run
 
-Power is VDD times the sum of the mean currents from VDD, from VREF and from the supplies of the kit buffers that drive the logic pins, the write pins and the X inputs, over whole conversions. VREF's charge is valued at VDD, because a reference buffer draws it from the supply. The column's share is VDD and VREF; the pins' share is the buffers. At 500 kS/s it is taken over the 16 conversions of the fifteen-weights group, and at 50 kS/s over all 17 conversions with their idle cycles, which include one row write each. conversion_1m has no power row and no buffers on its X and write pins. The limits are 1.5 uW at 500 kS/s and 0.2 uW at 50 kS/s, at tt. @@POWER_NOTE@@
+Power is VDD times the sum of the mean currents from VDD, from VREF and from the supplies of the kit buffers that drive the logic pins, the write pins and the X inputs, over whole conversions. VREF's charge is valued at VDD, because a reference buffer draws it from the supply. The column's share is VDD and VREF; the pins' share is the buffers. At 500 kS/s it is taken over the 16 conversions of the fifteen-weights group, and at 50 kS/s over all 17 conversions with their idle cycles, which include one row write each. conversion_1m has no power row and no buffers on its X and write pins. The limits are 1.5 uW at 500 kS/s and 0.2 uW at 50 kS/s, at tt. At ff_hot the 41 buffers, mostly by their leakage, give 0.338 of the 0.600 uW at 50 kS/s. The resized comparator takes about 118 fJ a decision at tt (doc/comparator.rst); with it the power at 500 kS/s is 0.795 uW, against 0.685 uW with the first comparator (CI run at commit 6766589).
 
 .. figure:: plots/code_against_popcount.png
 
-   Code against popcount at 500 kS/s, every corner, extracted array (bench conversion_500k in the CI run of 2026-12-26 at commit 6766589, drawn by tools/plot_datasheet.py; points of the corners are spread sideways to be seen).
+   Code against popcount at 500 kS/s, every corner, extracted array (bench conversion_500k in the CI run of 2026-12-26 at commit 5ef6d21, drawn by tools/plot_datasheet.py; points of the corners are spread sideways to be seen).
 
 .. figure:: plots/margin_against_level.png
 
-   Margin at each conversion's closest decision against its popcount, 500 kS/s, every corner, extracted array, without mismatch (bench conversion_500k in the CI run of 2026-12-26 at commit 6766589, meas/margin.tcl with ``--table``, drawn by tools/plot_datasheet.py). The dashed line is the plan's goal of 0.4 LSB; half an LSB is the most that the charge balance leaves.
+   Margin at each conversion's closest decision against its popcount, 500 kS/s, every corner, extracted array, without mismatch (bench conversion_500k in the CI run of 2026-12-26 at commit 5ef6d21, meas/margin.tcl with ``--table``, drawn by tools/plot_datasheet.py). The dashed line is the plan's goal of 0.4 LSB; half an LSB is the most that the charge balance leaves. The dotted lines are three sigma of the comparator's offset over the 30 samples of comparator_offset at tt and ff_hot in the same run, in that corner's LSB: a column misses a decision when its offset exceeds the margin there.
 
-.. figure:: plots/power_against_rate.png
+.. figure:: plots/power_split.png
 
-   Power against conversion rate, pin buffers included, extracted array (benches conversion_50k, conversion_500k and conversion_1m in the CI run of 2026-12-26 at commit 6766589, drawn by tools/plot_datasheet.py). conversion_50k runs at tt, ss_cold and ff_hot only.
+   Power of the column (VDD and VREF) and of its pin buffers at 500 kS/s and 50 kS/s at each corner where the bench runs, extracted array, with the limits, which apply at tt (benches conversion_500k and conversion_50k in the CI run of 2026-12-26 at commit 5ef6d21, drawn by tools/plot_datasheet.py).
 
 SAR logic
 ~~~~~~~~~
 
 sar_control goes through the kit's stock OpenROAD flow (flow/run_flow.tcl, the bench flow), constrained at the 8 MHz clock of the 1 MS/s case with a 5 % derate and timed at the slow and fast Liberty corners, each loaded alone. The comparator clock gate is the kit's sg13g2_lgcp_1. The logic's power comes from the flow and is kept apart from the column's analog power.
 
-.. list-table:: SAR logic through the stock flow (bench flow, CI run of 2026-12-26 at commit 6766589)
+.. list-table:: SAR logic through the stock flow (bench flow, CI run of 2026-12-26 at commit 5ef6d21)
    :header-rows: 1
 
    * - Figure
@@ -359,50 +376,128 @@ model/column_model.sv is a real-number model of the column with the pins of stac
 
 and DEC goes high when the input is below zero. RESET clears DEC. The parameters are read at run time from a file (+model_params), and without it every term is zero. The bench model_budget simulates the blocks at its corner (the lines with the DAC stepping, a bisection of 12 decisions for the offset, a .noise run for the noise) and runs the model under sar_control over the 17 levels; the bench model does the same, then simulates the whole column at 500 kS/s and 50 kS/s over the 17 levels and compares the residue at the last decision of each level. kT/C, the decision delay and the DAC's nonlinearity are not in the model. Mismatch enters only through the comparator's offset, drawn for the SNR as below.
 
-.. list-table:: Model parameters at tt (bench model, @@CI_RUN@@, schematic blocks on the extracted array; @@MODEL_PARAMS@@)
+.. list-table:: Model parameters at tt (bench model, CI run of 2026-12-26 at commit 5ef6d21, schematic blocks on the extracted array)
    :header-rows: 1
 
    * - Parameter
      - Value
    * - lsb_mv
-     - 12.963
+     - 12.055
    * - injection_lsb
-     - 0.0321
+     - 0.0327
    * - idle_row_lsb, for each idle row
-     - -0.0066
+     - -0.0044
    * - active_row_lsb, for each active row
-     - 0.00006
+     - 0.00005
    * - kickback_lsb, for each decision
-     - 0.0018
+     - 0.0003
    * - droop_lsb_per_us
-     - -0.00008
+     - -0.00007
    * - offset_mv
-     - 0.015
+     - 0.014
    * - noise_uv (estimate from .noise)
-     - 277
+     - 211
 
 In that run the model and the transistors agreed within @@AGREE_500K@@ LSB at 500 kS/s and @@AGREE_50K@@ LSB at 50 kS/s (model_agreement, limit 0.5 LSB), and the transistor column converted all 17 levels exactly at both speeds. Both whole-column runs count the evaluations in which neither latch output crossed VDD/2 before CMPCLK fell (row model_undecided, at most 0), and a run with one is not compared. With one comparator input device at half width (the planted fault) the offset is 27.6 mV and the model's codes come out up to two counts low (model_budget at tt on the patched copy, 2026-12-26).
 
 The dot product's SNR is scored on the codes. The bench measures the comparator's offset at its corner over 30 fixed-seed mismatch samples of a deck of its own (the comparator and both reset switches between two line capacitors, a first decision of known sign, then a bisection of 8 decisions), and converts each of 10,000 fixed-seed random vectors on a column of its own, whose offset is drawn from the measured mean and sigma, with the noise estimate. The bench fails if the sigma of the drawn offsets is more than 5 % from the measured one. snr_db is the variance of n over the mean square of the code less n; line_snr_db is the same ratio for the line's estimate of n at the last decision, before quantization.
 
-.. list-table:: Dot product over 10,000 fixed-seed random vectors (bench model, @@CI_RUN@@, model with parameters from schematic blocks on the extracted array)
+.. list-table:: Dot product over 10,000 fixed-seed random vectors (bench model, CI run of 2026-12-26 at commit 5ef6d21, model with parameters from schematic blocks on the extracted array)
    :header-rows: 1
 
    * - Figure
      - Value
    * - snr_db, on the codes
-     - @@SNR@@
+     - 40.0 dB, a lower bound: no code of the 10,000 was wrong, and the mean square is taken as 3/10,000
    * - line_snr_db, before quantization
-     - @@LINE_SNR@@
+     - 26.8 dB
    * - comparator offset drawn from
-     - mean @@OFF_MEAN@@ mV, sigma @@OFF_SIGMA@@ mV (30 samples)
+     - mean 0.26 mV, sigma 0.82 mV (30 samples of the model's own deck; 0.81 mV over the 10,000 columns drawn)
+
+The model's deck drew its 30 samples in its own order of devices and measured a sigma of 0.82 mV, against 1.07 mV from comparator_offset's 30 samples at tt in the same run. The SNR above therefore comes from a sigma about a quarter below comparator_offset's; with either, the 10,000 columns' offsets stay inside the smallest margin at tt (5.6 mV) except beyond about five sigma.
 
 ``make model-records`` runs the model over 100,000 fixed-seed random vectors, with popcounts drawn evenly over 0 to 16 and parameters from its own block runs at tt, and writes the transfer curve and the code histogram to build/model_records (about 2 minutes). In its run of 2026-12-25 every one of the 100,000 codes equalled its popcount, so the mean code at each n is n with no spread, and the histogram holds 5,812 to 6,123 conversions at each code from 0 to 16. At tt the model's terms leave at least 0.46 LSB of margin, and that run drew no offset, so only the offset drawn for the SNR above moves a code.
 
 Error budget
 ~~~~~~~~~~~~
 
-@@ERROR_BUDGET@@
+The smallest margin on the lines already holds every systematic term of the line at the decision closest to its threshold (the RRST and switch residue, droop, coupling, VREF, the offset unit's placement), so at each corner the random terms of the comparator are set against it. A column misses a code by one count when its offset, with the decision's noise and kT/C, is larger than the margin of a decision near a trip point and of the sign that tips it. With the offset sigma, the noise and kT/C added as sigmas, the expected share of columns that miss is at most 2 Q(margin / sigma), counting both signs.
+
+.. list-table:: Error budget at the decision closest to its threshold (CI run of 2026-12-26 at commit 5ef6d21 unless named; extracted array for the lines, schematic for the comparator)
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - LSB, from the step of the lines (conversion_500k)
+     - 12.04 mV
+     - 12.29 mV
+     - 11.75 mV
+   * - smallest margin over the conversion and memory benches (bench)
+     - 0.463 LSB, 5.57 mV (memory)
+     - 0.458 LSB, 5.63 mV (memory)
+     - 0.421 LSB, 4.94 mV (conversion_500k)
+   * - systematic terms of the lines, 0.5 LSB less that margin
+     - 0.037 LSB
+     - 0.042 LSB
+     - 0.079 LSB
+   * - comparator offset, sigma of 30 fixed-seed samples (comparator_offset)
+     - 1.07 mV
+     - 1.05 mV (make mismatch's run, doc/comparator.rst)
+     - 1.16 mV
+   * - comparator noise, rms (estimate from .noise, comparator_noise, doc/comparator.rst)
+     - 0.21 mV
+     - 0.20 mV
+     - 0.26 mV
+   * - kT/C of the two lines, rms (sqrt(2kT/C), computed)
+     - 0.16 mV
+     - 0.15 mV
+     - 0.17 mV
+   * - random terms together, sigma
+     - 1.10 mV, 0.091 LSB
+     - 1.08 mV, 0.088 LSB
+     - 1.20 mV, 0.103 LSB
+   * - total: systematic terms and three sigma of the random ones (limit 0.5 LSB)
+     - 0.311 LSB
+     - 0.305 LSB
+     - 0.387 LSB
+   * - expected share of columns off by one count, 2 Q(margin / sigma)
+     - 4 in 10 million
+     - 2 in 10 million
+     - 4 in 100,000
+   * - measured in make mismatch (2026-12-26)
+     - not run
+     - not run
+     - 0 of 15 memory samples read a row wrong
+
+The other systematic terms, each already inside the margin, at their worst corner in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - LSB
+     - Source
+   * - VREF not recovered, mean of V(VREF) - VREF over the integration window
+     - @@VREF_WORST@@
+     - conversion benches under the reference model (project rows, 0.03 LSB)
+   * - droop of CL alone, share to the last decision, ff_hot
+     - @@DROOP@@
+     - droop (limit 0.5 LSB)
+   * - droop of CL against RL, ff_hot
+     - @@DROOP_RL@@
+     - droop (project row, 0.03 LSB)
+   * - kickback: spread of the trip point over D = 0, 16 and 31, and its mean
+     - @@LINE@@
+     - comparator_line at ss_cold and fs_hot (project rows, 0.05 LSB each)
+   * - switching nets coupled to CL less RL, worst sum times swing, ff_hot
+     - 0.0179
+     - array_caps (project row, 0.07 LSB)
+   * - a bitcell plate's coupling to the other plates, ff_hot
+     - 0.0036
+     - array_caps (project row, 0.03 LSB)
+
 
 Corners where the ranges cross
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

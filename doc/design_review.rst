@@ -157,7 +157,7 @@ The landed column was read as a design review (netlists, benches, measurements, 
      - CI needed about 360 CPU-minutes, more than a machine of two cores can give in 120 minutes.
      - serious
      - Every cosimulated deck caps its step at 10 ns, reltol is 1e-3 in the conversion benches (the smallest margin moved by 0.0002 LSB), the 500 kS/s and 1 MS/s benches hold 28 conversions, and the offset is a bisection of 11 decisions after one polarity step.
-     - The table of bench times in doc/datasheet.rst, from the last CI run, and ci_time in signoff/pending while the total is above 180 CPU-minutes.
+     - The time of each run, which tools/bench_times.tcl prints at the end of CI, and ci_time in signoff/pending while the total is over the budget (then 180 CPU-minutes, now 160).
    * - L8
      - Smaller faults: the droop window and case, exact codes only at 500 kS/s, the offset unit's ratio, the memory read with mismatch, the latch started by ``.ic``, three dummies a column.
      - moderate
@@ -192,7 +192,7 @@ The column as signed off at commit 79e4319 was read again (netlists, benches, wa
      - A flat 10 ohm source onto the column's 1.2 pF holds VREF better than a real reference above its bandwidth, so the VREF rows could not fail (worst term 1e-7 LSB).
      - serious
      - Every bench models the reference (bench/reference.inc) as a buffer of 10 ohm and 160 nH (10 MHz), into 100 pF of cap_cmim at the pin through 5 ohm of routing, which the datasheet asks the integrator to place. The VREF term is the mean of V(VREF) - VREF from each CMPCLK rise to the decision.
-     - vref_recovery_500k and vref_recovery_1m: VREF_COVER
+     - vref_recovery_500k and vref_recovery_1m, 0.03 LSB: worst 0.0011 LSB at 500 kS/s and 0.0042 LSB at 1 MS/s, both at tt (CI run of 2026-12-26 at commit 5ef6d21). The reference's ring about doubles the time points of every whole-column run (doc/failures.rst).
    * - M4
      - layout_rules_row stood in signoff/pending as a tool item although signoff judges a command bench with no_corners, and the test rules-array-1 judged the product in its place.
      - moderate
@@ -212,7 +212,7 @@ The column as signed off at commit 79e4319 was read again (netlists, benches, wa
      - dot_product_snr scored the residue, an analog value the column never outputs, while every code equalled n, and the model's offset was the nominal 0.015 mV.
      - moderate
      - The model bench scores the codes of 10,000 fixed-seed vectors, each on a simulated column whose offset is drawn from the sigma that the bench measures in its own fixed-seed mismatch run, with the noise estimate. The line's SNR before quantization is printed beside it as line_snr_db.
-     - MODEL_COVER
+     - dot_product_snr on the codes: at least 40.0 dB, no code of the 10,000 wrong, with line_snr_db 26.8 dB beside it and an offset sigma of 0.82 mV from the model's own 30 samples (bench model, CI run of 2026-12-26 at commit 5ef6d21); tests/model/model.test holds the scores.
    * - M8
      - The documents tied the read-back miss of memory sample 29 to comparator_offset's sample 29 and gave it the wrong sign; VREF's charge was said to be valued at VREF; array_caps typed the unit charge (3.86 fC) into its coupling sum; the README's times did not hold.
      - moderate

@@ -82,7 +82,7 @@ proc wave_reset {} {
 
 # the falling clock edges that raise cmpclk for the trials of a conversion at level n whose
 # residue is half an lsb, D = n or n + 1, the only ones that can fall near a trip point; cmpclk
-# rises 2.5 periods after the conversion's first rising edge and then every period
+# rises 2.5 periods after the rising edge that starts compute, and then every period
 proc note_near_trials {compute period n} {
     global near_trials
     set code 0

@@ -18,26 +18,26 @@ A conversion takes eight cycles of the 4 MHz clock (reset, compute, share, five 
 
 ## Results
 
-Each figure names its run and where it comes from: the extracted array (the whole-column benches simulate the extracted netlist of the drawn unit array, with every other block from its schematic), the schematic, or the logic in Icarus. "CI" is the clean-clone run of `.ci/run` of 2026-12-26 at commit 6766589 (`signoff run` on signoff/column.toml and signoff/cap_array.toml), which the datasheet tables.
+Each figure names its run and where it comes from: the extracted array (the whole-column benches simulate the extracted netlist of the drawn unit array, with every other block from its schematic), the schematic, or the logic in Icarus. "CI" is the clean-clone run of `.ci/run` of 2026-12-26 at commit 5ef6d21 (`signoff run` on signoff/column.toml and signoff/cap_array.toml), which the datasheet tables.
 
 | Row | Limit | Figure | Corners | From | Run |
 |---|---|---|---|---|---|
-| Code error, 17 levels, 500 kS/s | 1 LSB | 0 LSB over 28 conversions, smallest margin 0.420 LSB (ff_hot) | all five | extracted array | CI |
-| Code error, 17 levels, 50 kS/s | 1 LSB | 0 LSB over 17 conversions, smallest margin 0.422 LSB (ff_hot) | tt, ss_cold, ff_hot | extracted array | CI |
-| Code error, 17 levels, 1 MS/s (stretch) | 1 LSB | 0 LSB over 28 conversions, smallest margin 0.416 LSB (ff_hot) | all five | extracted array | CI |
+| Code error, 17 levels, 500 kS/s | 1 LSB | 0 LSB over 28 conversions, smallest margin 0.421 LSB (ff_hot) | all five | extracted array | CI |
+| Code error, 17 levels, 50 kS/s | 1 LSB | 0 LSB over 17 conversions, smallest margin 0.423 LSB (ff_hot) | tt, ss_cold, ff_hot | extracted array | CI |
+| Code error, 17 levels, 1 MS/s (stretch) | 1 LSB | 0 LSB over 17 conversions, smallest margin 0.459 LSB (ff_hot) | all five | extracted array | CI |
 | Memory read-back | 0 rows | 0 of 16 rows wrong | all five | extracted array | CI |
-| Comparator offset sigma | 5 mV | 2.12 mV over 30 fixed-seed samples | tt | schematic | CI |
-| Droop, share to last decision | 0.5 LSB | 0.072 LSB (CL against RL 0.0043 LSB) | ff_hot | extracted array | CI |
-| Analog power, 500 kS/s | 1.5 uW | 0.685 uW (column 0.463, pin buffers 0.222) | tt | extracted array | CI |
-| Analog power, 50 kS/s | 0.2 uW | 0.107 uW (column 0.066, pin buffers 0.040) | tt | extracted array | CI |
-| Drawn array: DRC, LVS, C(RL) against C(CL) | 0, match, 2 % | 0, match, -0.087 % | tt, ss_cold, ff_hot | layout and its extraction | CI |
+| Comparator offset sigma | 5 mV (1.5 mV, project row) | 1.07 mV at tt, 1.16 mV at ff_hot, over 30 fixed-seed samples | tt, ff_hot | schematic | CI |
+| Droop, share to last decision | 0.5 LSB | 0.141 LSB (CL against RL 0.011 LSB) | ff_hot | extracted array | CI |
+| Analog power, 500 kS/s | 1.5 uW | 0.795 uW (column 0.573, pin buffers 0.222) | tt | extracted array | CI |
+| Analog power, 50 kS/s | 0.2 uW | 0.117 uW (column 0.077, pin buffers 0.040) | tt | extracted array | CI |
+| Drawn array: DRC, LVS, C(RL) against C(CL) | 0, match, 2 % | 0, match, -0.087 % (tt) | tt, ss_cold, ff_hot | layout and its extraction | CI |
 | Logic bench and reset test | 0 | 0 failures, 0 unknown outputs | none (Icarus) | logic | CI |
 | SAR logic through the stock flow: routing violations, worst slack slow and fast | 0, 0 ns, 0 ns | 0, 0.373 ns, 0.129 ns (logic power 9.84 uW at 4 MHz) | slow and fast Liberty | the flow | CI |
-| Model against transistors, largest difference per level | 0.5 LSB | 0.018 LSB at 500 kS/s, 0.023 LSB at 50 kS/s | tt | model and extracted array | CI |
-| Model code error, 17 levels, parameters from the block runs | 0 LSB | 0 LSB (1 LSB with the planted half-width comparator device) | tt | model | CI |
-| Dot-product SNR, 10,000 random vectors (stretch) | | 35.8 dB | tt | model | CI |
+| Model against transistors, largest difference per level | 0.5 LSB | @@AGREE@@ | tt | model and extracted array | CI |
+| Model code error, 17 levels, parameters from the block runs | 0 LSB | 0 LSB (2 LSB with the planted half-width comparator device) | tt | model | CI |
+| Dot-product SNR on the codes, 10,000 random vectors (stretch) | | at least 40.0 dB (no code wrong; 26.8 dB on the line before quantization) | tt | model | CI |
 
-The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. The datasheet gives every figure at every corner, the error budget, the corners where the specification's ranges cross and the mismatch runs, each with its run. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. That run ended SIGNOFF PASS for the drawn array and for the column, exit 0. signoff/pending still holds the budget of CI time (191 CPU-minutes against 180), the read-back of one memory mismatch sample outside CI, and the layout rules that signoff cannot judge (a tool item, checked by the project's own test).
+The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. Every bench that decides also counts the evaluations in which the comparator's latch did not part, and each count was 0. The datasheet gives every figure at every corner, the error budget with the expected share of columns off by one count, the reference and write timing that the column needs, and the mismatch runs, each with its run. Rows that are not met yet, and checks that were not run, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. @@VERDICT@@
 
 ## Use
 
