@@ -13,7 +13,7 @@ comparator on the real lines, trip point against the dac code
 
 * short steps around the regeneration of each evaluation: breakpoints every 50 ps, after each of
 * which ngspice restarts at a tenth of the gap, so no step in the window exceeds about 25 ps.
-* The window holds the latch's parting in the bisections at both corners of the bench, 26 to 35 ns
+* the window holds the latch's parting in the bisections at both corners of the bench, 26 to 35 ns
 * after the clock at fs_hot and 41 to 57.5 ns at ss_cold (latest_parting_ns without the window)
 .param short_steps=1
 .param window_from=24n

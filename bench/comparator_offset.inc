@@ -15,7 +15,7 @@
 
 * short steps around the regeneration of the decision under test: breakpoints every 50 ps, after
 * each of which ngspice restarts at a tenth of the gap, so no step in the window exceeds about 25 ps.
-* The window holds the latest parting of a bisection (latest_parting_ns, 35 ns at tt and 23.5 ns at
+* the window holds the latest parting of a bisection (latest_parting_ns, 35 ns at tt and 23.5 ns at
 * ff_hot), chosen by supply for ss_cold, tt and ff_hot; short_steps=0 moves it past the run's end
 .param window_from={vdd < 1.14 ? 30n : (vdd > 1.26 ? 13n : 22n)}
 .param window_to={vdd < 1.14 ? 58n : (vdd > 1.26 ? 28n : 40n)}
