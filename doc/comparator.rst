@@ -174,17 +174,17 @@ their replica line from bench/replica_line.inc.
 =====================  ====================================================  ===============
 Testbench              Content                                               Time
 =====================  ====================================================  ===============
-comparator_offset      comparator between two lines of replica units with    53 s a sample
-                       both reset switches; a step of each sign, then one    at tt, @@OFFSET_TIME@@
-                       bisection of 9 decisions after a high decision        with short steps
+comparator_offset      comparator between two lines of replica units with    70 s a sample
+                       both reset switches; a step of each sign, then one    at tt, with
+                       bisection of 9 decisions after a high decision        short steps
 comparator_hysteresis  the same deck with a second bisection after a low
                        decision; prints the difference of the two
 comparator_timing      comparator on its lines, 16 DAC cells held at VREF    25 s at tt
                        and 4 stepping the input through the same PMOS,
                        4 MHz and 8 MHz, and a step on one unit of each kind
                        of plate driver
-comparator_line        comparator on the extracted unit array, row drivers,  9.4 min at
-                       reset switches, kit buffers on SEL, RESET and         ss_cold, 8.8 min
+comparator_line        comparator on the extracted unit array, row drivers,  19.6 min at
+                       reset switches, kit buffers on SEL, RESET and         ss_cold, 19.9 min
                        CMPCLK; bisection of 10 decisions at each of D = 0,   at fs_hot
                        16 and 31
 comparator_noise       .noise of the first stage at the point where it       2 s at tt
@@ -212,7 +212,9 @@ ss_cold. The bench prints the latest parting of the latch over its bisection
 two samples, and the window holds it at each corner. In comparator_line, which
 runs at ss_cold and fs_hot, both at 1.08 V, the window runs from 24 ns to 60 ns
 after CLK rises, which holds the latest parting of 34.8 ns at fs_hot and
-57.5 ns at ss_cold that the bench printed without the window. The decision of known sign before it is 2 LSB from its trip
+57.5 ns at ss_cold that the bench printed without the window (35.4 ns and 58.0 ns
+with it, in the CI run of 2026-12-26 at commit 5ef6d21, where the spread and
+mean trip point came out as without the window). The decision of known sign before it is 2 LSB from its trip
 point and keeps the long steps.
 
 The short steps cost this, at tt, one sample each, the same deck with
@@ -224,8 +226,13 @@ Run                      CPU time      Time points   Comparator_offset
                                                      60 samples
 =======================  ============  ============  ==================
 without short steps      53 s          1555          55 CPU-minutes
-with short steps         149 s         5886          about 150
+short steps 15 to 65 ns  149 s         5886          about 150
+short steps by corner    70 s                        71.0 CPU-minutes
 =======================  ============  ============  ==================
+
+The last row is the committed deck, with the window of each corner and 9
+decisions, in the CI run of 2026-12-26 at commit 5ef6d21; the first two are
+the deck with 11 decisions.
 
 Both are over the 16 CPU-minutes that CI's budget gives comparator_offset at
 tt and ff_hot. The reference model is half of the cost without short steps:

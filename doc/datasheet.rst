@@ -398,7 +398,7 @@ and DEC goes high when the input is below zero. RESET clears DEC. The parameters
    * - noise_uv (estimate from .noise)
      - 211
 
-In that run the model and the transistors agreed within @@AGREE_500K@@ LSB at 500 kS/s and @@AGREE_50K@@ LSB at 50 kS/s (model_agreement, limit 0.5 LSB), and the transistor column converted all 17 levels exactly at both speeds. Both whole-column runs count the evaluations in which neither latch output crossed VDD/2 before CMPCLK fell (row model_undecided, at most 0), and a run with one is not compared. With one comparator input device at half width (the planted fault) the offset is 27.6 mV and the model's codes come out up to two counts low (model_budget at tt on the patched copy, 2026-12-26).
+In that run the model and the transistors agreed within 0.016 LSB at 500 kS/s and 0.022 LSB at 50 kS/s (model_agreement, limit 0.5 LSB), and the transistor column converted all 17 levels exactly at both speeds. Both whole-column runs count the evaluations in which neither latch output crossed VDD/2 before CMPCLK fell (row model_undecided, at most 0), and a run with one is not compared. With one comparator input device at half width (the planted fault) the offset is 27.6 mV and the model's codes come out up to two counts low (model_budget at tt on the patched copy, 2026-12-26).
 
 The dot product's SNR is scored on the codes. The bench measures the comparator's offset at its corner over 30 fixed-seed mismatch samples of a deck of its own (the comparator and both reset switches between two line capacitors, a first decision of known sign, then a bisection of 8 decisions), and converts each of 10,000 fixed-seed random vectors on a column of its own, whose offset is drawn from the measured mean and sigma, with the noise estimate. The bench fails if the sigma of the drawn offsets is more than 5 % from the measured one. snr_db is the variance of n over the mean square of the code less n; line_snr_db is the same ratio for the line's estimate of n at the last decision, before quantization.
 
@@ -480,16 +480,16 @@ The other systematic terms, each already inside the margin, at their worst corne
      - LSB
      - Source
    * - VREF not recovered, mean of V(VREF) - VREF over the integration window
-     - @@VREF_WORST@@
+     - 0.0042 (1 MS/s, tt)
      - conversion benches under the reference model (project rows, 0.03 LSB)
    * - droop of CL alone, share to the last decision, ff_hot
-     - @@DROOP@@
+     - 0.141
      - droop (limit 0.5 LSB)
    * - droop of CL against RL, ff_hot
-     - @@DROOP_RL@@
+     - 0.011
      - droop (project row, 0.03 LSB)
    * - kickback: spread of the trip point over D = 0, 16 and 31, and its mean
-     - @@LINE@@
+     - 0.0059 and -0.0012 (spread at ss_cold, mean at fs_hot)
      - comparator_line at ss_cold and fs_hot (project rows, 0.05 LSB each)
    * - switching nets coupled to CL less RL, worst sum times swing, ff_hot
      - 0.0179
@@ -597,7 +597,7 @@ CI time
 
 Each whole-column bench gives ``.tran`` its maximum step (10 ns; 40 ns at 50 kS/s, where 72 of every 80 cycles are idle) and solves under gear at ``reltol=1e-3`` with KLU, for the reasons in doc/failures.rst. conversion_500k and conversion_1m simulate every level once from fixed-seed patterns, conversion_500k with the all-ones and history cases too. Only the benches with a power row (conversion_500k, conversion_50k) carry the kit buffers on the X and write pins. tools/bench_times.tcl prints the time of every run at the end of ``make signoff``.
 
-CI_TIME_PARAGRAPH
+In the CI run of 2026-12-26 at commit 5ef6d21 (``.ci/run`` on a clean clone, 65 minutes on 8 cores, SIGNOFF PASS for the drawn array and for the column) the runs added up to 370.6 CPU-minutes, against a budget of 160: conversion_500k 86.5 at its five corners, conversion_50k 50.7, conversion_1m 36.8, memory 35.9, model 27.1, comparator_offset 71.0 at tt and ff_hot, comparator_line 39.5, droop and its fault 13.8, and the rest 9.3. The reference model's ring near 40 MHz about doubles the time points of every whole-column run (doc/failures.rst), and the short steps of the offset and line bisections take about half of those benches' time (doc/comparator.rst). A machine of two cores would need at least 185 minutes, over CI's 120, so ci_time stands in signoff/pending.
 
 conversion_500k contains the groups below, 28 conversions. conversion_1m contains fifteen_weights and the all_inputs case of n = 16, 17 conversions:
 

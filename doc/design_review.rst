@@ -222,7 +222,7 @@ The column as signed off at commit 79e4319 was read again (netlists, benches, wa
      - CI took 214.6 CPU-minutes loaded and 191.2 quiet, over a budget that two cores must meet within 120 minutes.
      - serious
      - conversion_1m simulates the 17 levels once, the kit buffers on the bench-driven X and write pins stay only in the benches with a power row (bench/pin_buffers.inc), and the model's 50 kS/s run drives its pins the same way.
-     - CI_COVER
+     - The CI run of 2026-12-26 at commit 5ef6d21 added up to 370.6 CPU-minutes, over the 160: the reference model (case M3) about doubled the whole-column runs and the short steps (case M1) the bisections, which together outweigh the cuts; ci_time stands in signoff/pending with its figures.
    * - P1
      - At ff_hot the pair's own threshold shift gave 2.19 mV of the 2.71, so about 1.6 mV comes from the latch, and a pair of four times the area alone would give about 1.9 mV.
      - serious

@@ -33,11 +33,11 @@ Each figure names its run and where it comes from: the extracted array (the whol
 | Drawn array: DRC, LVS, C(RL) against C(CL) | 0, match, 2 % | 0, match, -0.087 % (tt) | tt, ss_cold, ff_hot | layout and its extraction | CI |
 | Logic bench and reset test | 0 | 0 failures, 0 unknown outputs | none (Icarus) | logic | CI |
 | SAR logic through the stock flow: routing violations, worst slack slow and fast | 0, 0 ns, 0 ns | 0, 0.373 ns, 0.129 ns (logic power 9.84 uW at 4 MHz) | slow and fast Liberty | the flow | CI |
-| Model against transistors, largest difference per level | 0.5 LSB | @@AGREE@@ | tt | model and extracted array | CI |
+| Model against transistors, largest difference per level | 0.5 LSB | 0.016 LSB at 500 kS/s, 0.022 LSB at 50 kS/s | tt | model and extracted array | CI |
 | Model code error, 17 levels, parameters from the block runs | 0 LSB | 0 LSB (2 LSB with the planted half-width comparator device) | tt | model | CI |
 | Dot-product SNR on the codes, 10,000 random vectors (stretch) | | at least 40.0 dB (no code wrong; 26.8 dB on the line before quantization) | tt | model | CI |
 
-The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. Every bench that decides also counts the evaluations in which the comparator's latch did not part, and each count was 0. The datasheet gives every figure at every corner, the error budget with the expected share of columns off by one count, the reference and write timing that the column needs, and the mismatch runs, each with its run. Rows that are not met yet, and checks that were not run, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. @@VERDICT@@
+The margin is the residue on the lines at the decision closest to its threshold, half an LSB at most; it leaves out the comparator's offset, which doc/datasheet.rst budgets against it. Every bench that decides also counts the evaluations in which the comparator's latch did not part, and each count was 0. The datasheet gives every figure at every corner, the error budget with the expected share of columns off by one count, the reference and write timing that the column needs, and the mismatch runs, each with its run. Rows that are not met yet, and checks that were not run, are listed in signoff/pending with their best figure and reason; CI ends with that list and with the time of each bench. That run ended SIGNOFF PASS for the drawn array and for the column, exit 0, after 65 minutes on 8 cores and 370.6 CPU-minutes, over the 160 that CI budgets (ci_time in signoff/pending).
 
 ## Use
 
@@ -45,11 +45,11 @@ On a fresh machine, from the project's root:
 
 | Command | What it does | Time |
 |---|---|---|
-| `.ci/run` | set-up and CI: installs what the project uses from the distribution (and KLayout's Python module if python3 lacks it), then runs `make check` | 34 minutes on 8 cores in the last CI run (about 3 hours on one core) |
-| `make sweep` | the main job: one transistor-level conversion run of the whole column at tt, 28 conversions at 500 kS/s, printed as a table headed "code against popcount", followed by signoff's rows for that run | about 9 minutes (conversion_500k at tt took 8.9 in the last CI run) |
+| `.ci/run` | set-up and CI: installs what the project uses from the distribution (and KLayout's Python module if python3 lacks it), then runs `make check` | 65 minutes on 8 cores in the last CI run (about 6 hours on one core) |
+| `make sweep` | the main job: one transistor-level conversion run of the whole column at tt, 28 conversions at 500 kS/s, printed as a table headed "code against popcount", followed by signoff's rows for that run | about 17 minutes (conversion_500k at tt took 17.0 in the last CI run) |
 | `make check` | the tests (`make test`), then `signoff run` on each configuration in signoff/, then the pending list and the time of each bench | as `.ci/run` |
 
-`make sweep` keeps signoff's whole output in build/sweep_tt.log and its run folder in build/sweep_tt/. It prints one line for each level, from n = 0 to n = 16, with the number of conversions at that level, the codes read and their errors (a level read as two different codes shows both), and then signoff's rows for the run (function, code error, power, smallest margin, VREF term and undecided evaluations). signoff words a row that holds as "met on the schematic" because some blocks of the run were simulated from their schematics, and a row is signed off only when it holds at every corner on extracted netlists. In this run the drawn unit array is simulated from its extracted netlist, and the drivers, reset switches, comparator and the kit buffers on the pins from their schematics. The last line of the log ("Not a sign-off. Schematic of ...") names those blocks. On a quiet machine it took 8 minutes 45 seconds (2026-12-26). To run one bench at one corner on one core while working: `signoff sim signoff/column.toml conversion_500k --corner tt -j 1` (`-j 1` keeps it to one core; each ngspice run is one thread).
+`make sweep` keeps signoff's whole output in build/sweep_tt.log and its run folder in build/sweep_tt/. It prints one line for each level, from n = 0 to n = 16, with the number of conversions at that level, the codes read and their errors (a level read as two different codes shows both), and then signoff's rows for the run (function, code error, power, smallest margin, VREF term and undecided evaluations). signoff words a row that holds as "met on the schematic" because some blocks of the run were simulated from their schematics, and a row is signed off only when it holds at every corner on extracted netlists. In this run the drawn unit array is simulated from its extracted netlist, and the drivers, reset switches, comparator and the kit buffers on the pins from their schematics. The last line of the log ("Not a sign-off. Schematic of ...") names those blocks. To run one bench at one corner on one core while working: `signoff sim signoff/column.toml conversion_500k --corner tt -j 1` (`-j 1` keeps it to one core; each ngspice run is one thread).
 
 `make netlists` and `make cases` remake the generated netlists and bench stimuli, which are committed. `make layout` draws the unit array into build/layout/cap_array.gds and `make doc/plots/cap_array.png` its picture. Outside CI, `make crossings` (about 58 CPU-minutes) runs each block's shortest bench where the specification's ranges cross, and `make mismatch` the fixed-seed mismatch samples of the level sweep at tt, ss_cold and ff_hot, of the memory read at tt and ff_hot and of the comparator's offset at ss_cold, with short steps around each regeneration (about 1,600 CPU-minutes, estimated from a memory sample's 14 minutes; only part of it has been run, which doc/datasheet.rst records). `make model-records` runs the model over 100,000 fixed-seed random vectors for its transfer curve and code histogram. `make leakage` runs the off-current bench of doc/failures.rst at ff_hot, tt and ss_cold. `python3 tools/plot_datasheet.py build/signoff/column` draws the datasheet's plots from a finished `signoff run` and needs matplotlib.
 
