@@ -231,7 +231,7 @@ The column as signed off at commit 79e4319 was read again (netlists, benches, wa
    * - P2
      - A lower chgtol cannot cure the frozen latch, and 20 ps steps through every evaluation would cost about thirty times the run.
      - serious
-     - Short steps only in a window around the regeneration, placed from comparator_timing at each corner, in the bisections and the mismatch runs. The nominal conversion benches keep their steps under the margin row and the undecided count.
+     - Short steps only in a window around the regeneration, in the bisections and the mismatch runs, placed at each corner from the latest parting that the bisections print and, in the mismatch decks, from the latch's parting against its input in the column's runs (comparator_timing's decisions came too early for the column's lines, doc/failures.rst). The nominal conversion benches keep their steps under the margin row and the undecided count.
      - The window's cost, measured on sample 29 above and on comparator_offset (doc/comparator.rst).
    * - P3
      - 10 ohm and 160 nH with the column's 1.2 pF alone rings near 360 MHz and leaves about 5 mV at the 8 MHz decision, and needs steps of 0.1 ns.
@@ -247,4 +247,4 @@ The column as signed off at commit 79e4319 was read again (netlists, benches, wa
      - Four times the input capacitance raises the kickback to about 5 LSB of common mode on each line, and a capacitance mismatch d between CL and RL turns it into 5d LSB between them, which the spread over D does not see.
      - moderate
      - A row on comparator_line's mean trip point beside its spread; the drawn lines match within 0.1 %.
-     - comparator_line_trip_mean, within 0.05 LSB at ss_cold and fs_hot: -0.0001 and -0.0012 LSB beside spreads of 0.0059 and 0.0006 LSB (extracted array, 2026-12-26, without the short steps).
+     - comparator_line_trip_mean, within 0.05 LSB at ss_cold and fs_hot: -0.0001 and -0.0012 LSB beside spreads of 0.0059 and 0.0006 LSB (extracted array, CI run of 2026-12-26 at commit 5ef6d21, with the short steps; the same without them).
