@@ -223,7 +223,7 @@ The unit array, cap_array, is drawn by layout/cap_array.py from the kit's PCells
 
    The drawn array in two halves, slots 0 to 25 (left) and 26 to 51 (right), CL's column on the left of each and RL's on the right, with its ports. Drawn by layout/plot_cap_array.py from build/layout/cap_array.gds.
 
-.. list-table:: Drawn array, extracted (signoff/cap_array.toml and the bench layout_rules, CI_RUN)
+.. list-table:: Drawn array, extracted (signoff/cap_array.toml and the bench layout_rules, CI run of 2026-12-26 at commit 5ef6d21)
    :header-rows: 1
 
    * - Figure
