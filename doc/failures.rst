@@ -207,7 +207,7 @@ In ``make mismatch`` (run of 2026-12-25, memory at tt with 30 fixed-seed samples
 
 Cause: in sample 29 the comparator's own offset, together with a latch that the integrator froze (next entry). The memory deck draws its own mismatch in the order of its devices, and its comparator comes after about 700 others, so its sample 29 is not comparator_offset's sample 29, which an earlier version of this entry named. In the memory deck's sample 29 the input pair's threshold shift is +7.21 mV (xm_in_p +2.20 mV, xm_in_n -5.01 mV, printed from the deck's own draw), 3.2 sigma of the pair's 2.25 mV at 6 um2 a device, and its sign raises the trip point: a stored one leaves V(RL) - V(CL) at +0.5 LSB (6.5 mV) at the trial D = 1, and the comparator decided it low, so the one read as 0. The latch's NMOS pair in the same sample is 16.3 mV apart.
 
-Fix: the comparator is resized for a smaller offset (entry on the offset at 70 C), and the mismatch runs hold short steps around each regeneration. The finding stands in signoff/pending until make mismatch reads every row back.
+Fix: the comparator is resized for a smaller offset (entry on the comparator's offset over the margin at 70 C), and the mismatch runs hold short steps around each regeneration. The finding stands in signoff/pending until make mismatch reads every row back.
 
 Rerun (2026-12-26, the benches of that time, VDD straight from its source, ``signoff sim signoff/column.toml memory --corner tt --samples 30``): 29 of 30 samples read all 16 rows back, samples 25 and 30 among them. Sample 29 again read each of its twelve stored ones as 0 and its four zeros right, with the lines' smallest margin 0.458 LSB. It drew 0.829 uW against 0.497 to 0.509 uW for the others, the excess from VDD: the frozen latch of the next entry.
 
@@ -395,6 +395,15 @@ The first short-step windows of the mismatch decks were placed from comparator_t
 Cause: the comparator parts more slowly on the column's lines than on the bench's, and the closer its input to the trip point the later it parts: about 2.6 ns later for each factor e of smaller input at ff_hot, 4.4 ns at tt and 5.9 ns at ss_cold (nominal memory runs of the same day), which puts an input of 1 mV at 25, 38 and 53 ns and one of 20 uV at 36, 55 and 76 ns.
 
 Fix: the windows are 20 ns long from 16, 36 and 52 ns after CMPCLK at ff_hot, tt and ss_cold (bench/regeneration_window.inc), and fall only on the trials whose residue is half an LSB (D = n or n + 1), which in the memory read are the trials D = 2 and D = 1. A window repeated on every clock period would have added about 480,000 time points to a sample of the 500 kS/s sweep; tools/make_cases.tcl now lists the near trials of each case, 49 in conversion_500k and 28 in memory, as pulse trains with a breakpoint every 50 ps (a first run placed them one period late, on the D = 1 trial and the next reset, which the largest step of 2.2 ns inside the intended window of the D = 2 trial showed). With the resized comparator's regeneration time constant of 2.6 to 5.9 ns the steps of 1.1 to 1.8 ns that the bench takes before the window part a latch as the nominal runs show; a latch still balanced at a window's end is counted as undecided.
+
+The comparator's offset over the margin at 70 C
+-----------------------------------------------
+
+With the input pair at 4/1.5 um and every latch device at 0.5/0.5 um, comparator_offset gave an offset sigma of 2.12 mV at tt and ss_cold and 2.71 mV at ff_hot over 30 fixed-seed samples, with samples at +5.89 and -5.75 mV at ff_hot, where the smallest decision margin of the column is 0.42 LSB (about 5 mV). About one column in twenty would then miss a code by one count at 70 C and fail its one-hot read-back.
+
+Cause: the pair was sized for the 3 mV of the first budget, and at ff_hot about 1.6 mV of the sigma comes from the latch, which a larger pair does not shrink, because the first stage's gain when the latch engages is set by its common-mode swing and not by its size.
+
+Fix: the pair at 8/3 um and the latch's input PMOS and NMOS pair at 1 um2 (next entry). comparator_offset then gave 1.07 mV at tt, 1.05 mV at ss_cold and 1.16 mV at ff_hot (doc/comparator.rst), which puts three sigma with the noise and kT/C at 0.31 to 0.39 LSB of total error with the lines' own terms (doc/datasheet.rst, error budget).
 
 The latch grown whole gave its NMOS pair a larger share of the offset
 ---------------------------------------------------------------------
