@@ -467,7 +467,7 @@ The smallest margin on the lines already holds every systematic term of the line
      - 2 in 10 million
      - 4 in 100,000
    * - measured in make mismatch (2026-12-26)
-     - not run
+     - 0 of 30 memory samples read a row wrong
      - not run
      - 0 of 15 memory samples read a row wrong
 
@@ -557,7 +557,7 @@ Mismatch
 
 ``make mismatch`` runs, outside CI and on the extracted array, the 500 kS/s sweep with 10 fixed-seed mismatch samples at tt, ss_cold and ff_hot (bench mismatch_500k), the memory read with 30 samples at tt and ff_hot (mismatch_memory) and comparator_offset with 30 samples at ss_cold. The two whole-column decks are conversion_500k and memory with short steps around the regeneration: a breakpoint every 50 ps over 20 ns, from 16, 36 and 52 ns after CMPCLK rises at ff_hot, tt and ss_cold (bench/regeneration_window.inc), which hold the latch's parting for inputs from about 1 mV down to a few tens of microvolts. They fall only on the trials whose residue is half an LSB, D = n or n + 1, the only ones that can come within millivolts of a trip point; tools/make_cases.tcl lists them for each case in tests/cases/conversion_500k/regeneration.inc and tests/cases/memory/regeneration.inc, one pulse train of 100 pulses a trial. Each sample draws its own mismatch in the order of the deck's devices, so sample k of one bench is not sample k of another.
 
-The runs of 2026-12-26 below were made with the present comparator, deck and windows (the memory read in a copy of commit 99ddfbf holding the comparator and the window placement, whose comparator netlist differs from the committed one in comments only; its windows fell on both the D = 2 and the D = 1 trial of every conversion, a superset of the present ones). Not all of make mismatch was run: it takes about 14 minutes of one core a memory sample and more a sweep sample, and the runs that were not made stand in signoff/pending.
+The runs of 2026-12-26 below were made with the present comparator, deck and windows: the memory read at tt at commit 81d0b21 (``signoff sim signoff/column.toml mismatch_memory --corner tt --samples 30 -j 8``, 405 CPU-minutes), and at ff_hot in a copy of commit 99ddfbf holding the comparator and the window placement, whose comparator netlist differs from the committed one in comments only and whose windows fell on both the D = 2 and the D = 1 trial of every conversion, a superset of the present ones. Not all of make mismatch was run: it takes about 14 minutes of one core a memory sample and more a sweep sample, and the runs that were not made stand in signoff/pending.
 
 .. list-table:: Mismatch samples, extracted array, runs of 2026-12-26
    :header-rows: 1
@@ -573,10 +573,10 @@ The runs of 2026-12-26 below were made with the present comparator, deck and win
      - 0.445 to 0.474 LSB
      - 0 in each
    * - mismatch_memory, tt
-     - not run
-     -
-     -
-     -
+     - 30 of 30
+     - 0 rows in each
+     - 0.445 to 0.473 LSB
+     - 0 in each
    * - mismatch_500k, tt, ss_cold, ff_hot
      - not run
      -
