@@ -154,11 +154,6 @@ foreach code 0 16 31
     * an undecided evaluation ends the search: dec still holds the previous decision
     let upper = v(xcmp.out_p)*(v(xcmp.out_p) ge v(xcmp.out_n)) + v(xcmp.out_n)*(v(xcmp.out_p) lt v(xcmp.out_n))
     meas tran peak max upper from=$clock_rise to=$clock_fall
-    let half = supply/2
-    set half = $&half
-    meas tran parted when upper=$half rise=1 from=$clock_rise
-    let latest = max($latest_parting, (parted - $clock_rise)*1e9)
-    set latest_parting = $&latest
     if peak lt supply/2
       let count = $undecided + 1
       set undecided = $&count
@@ -166,6 +161,11 @@ foreach code 0 16 31
       echo "Error: undecided evaluation at code $code, nudge $middle lsb"
       break
     end
+    let half = supply/2
+    set half = $&half
+    meas tran parted when upper=$half rise=1 from=$clock_rise
+    let latest = max($latest_parting, (parted - $clock_rise)*1e9)
+    set latest_parting = $&latest
 
     * dec high: cl is still below rl, so the nudge goes up
     if dec_test gt supply/2

@@ -202,9 +202,6 @@ foreach direction -1 1
     let upper = v(xcmp.out_p)*(v(xcmp.out_p) ge v(xcmp.out_n)) + v(xcmp.out_n)*(v(xcmp.out_p) lt v(xcmp.out_n))
     meas tran peak_preset max upper from=$preset_from to=$preset_to
     meas tran peak_test max upper from=$test_from to=$stop
-    meas tran parted when upper=$threshold rise=1 from=$test_from
-    let latest = max($latest_parting, (parted - $test_from)*1e9)
-    set latest_parting = $&latest
     let count = $undecided + (peak_preset lt $threshold) + (peak_test lt $threshold)
     set undecided = $&count
     let input = rl_test - cl_test
@@ -218,6 +215,9 @@ foreach direction -1 1
       set lost = 1
       break
     end
+    meas tran parted when upper=$threshold rise=1 from=$test_from
+    let latest = max($latest_parting, (parted - $test_from)*1e9)
+    set latest_parting = $&latest
 
     * dec high: cl is still below rl, so the plate goes higher
     if dec_test gt $threshold

@@ -414,7 +414,7 @@ The dot product's SNR is scored on the codes. The bench measures the comparator'
    * - comparator offset drawn from
      - mean 0.26 mV, sigma 0.82 mV (30 samples of the model's own deck; 0.81 mV over the 10,000 columns drawn)
 
-The model's deck drew its 30 samples in its own order of devices and measured a sigma of 0.82 mV, against 1.07 mV from comparator_offset's 30 samples at tt in the same run. The SNR above therefore comes from a sigma about a quarter below comparator_offset's; with either, the 10,000 columns' offsets stay inside the smallest margin at tt (5.6 mV) except beyond about five sigma.
+The model's deck measured a sigma of 0.82 mV, against 1.07 mV from comparator_offset's 30 samples at tt in the same run. Its draws are suspect: over its 30 samples the drawn threshold shifts of the two input devices (0.71 and 0.67 mV of sigma, about 0.80 mV expected at 24 um2) correlate at 0.34, so the pair's shift has 0.79 mV of sigma against 1.11 mV in comparator_offset (read from the CI run's mismatch decks with an operating-point run of each, 2026-12-26). The cause was not traced, so the SNR above is optimistic and stands in signoff/pending; with either sigma the 10,000 columns' offsets stay inside the smallest margin at tt (5.6 mV) except beyond about five sigma.
 
 ``make model-records`` runs the model over 100,000 fixed-seed random vectors, with popcounts drawn evenly over 0 to 16 and parameters from its own block runs at tt, and writes the transfer curve and the code histogram to build/model_records (about 2 minutes). In its run of 2026-12-25 every one of the 100,000 codes equalled its popcount, so the mean code at each n is n with no spread, and the histogram holds 5,812 to 6,123 conversions at each code from 0 to 16. At tt the model's terms leave at least 0.46 LSB of margin, and that run drew no offset, so only the offset drawn for the SNR above moves a code.
 

@@ -212,7 +212,7 @@ The column as signed off at commit 79e4319 was read again (netlists, benches, wa
      - dot_product_snr scored the residue, an analog value the column never outputs, while every code equalled n, and the model's offset was the nominal 0.015 mV.
      - moderate
      - The model bench scores the codes of 10,000 fixed-seed vectors, each on a simulated column whose offset is drawn from the sigma that the bench measures in its own fixed-seed mismatch run, with the noise estimate. The line's SNR before quantization is printed beside it as line_snr_db.
-     - dot_product_snr on the codes: at least 40.0 dB, no code of the 10,000 wrong, with line_snr_db 26.8 dB beside it and an offset sigma of 0.82 mV from the model's own 30 samples (bench model, CI run of 2026-12-26 at commit 5ef6d21); tests/model/model.test holds the scores.
+     - dot_product_snr on the codes: at least 40.0 dB, no code of the 10,000 wrong, with line_snr_db 26.8 dB beside it and an offset sigma of 0.82 mV from the model's own 30 samples, whose draws are suspect (model_offset_draw in signoff/pending; bench model, CI run of 2026-12-26 at commit 5ef6d21); tests/model/model.test holds the scores.
    * - M8
      - The documents tied the read-back miss of memory sample 29 to comparator_offset's sample 29 and gave it the wrong sign; VREF's charge was said to be valued at VREF; array_caps typed the unit charge (3.86 fC) into its coupling sum; the README's times did not hold.
      - moderate
